@@ -4,9 +4,11 @@ PYTHON ?= python3
 COSIM  := build/cosim/offset_cal_cosim
 RTL    := rtl/offset_cal.sv rtl/offset_cal_cosim.sv
 
-.PHONY: all cosim unit signoff test conversion reviews install clean
+.PHONY: all cosim unit signoff test conversion reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 crossings install clean
 
-all: cosim
+all: cosim gds
+
+include layout/layout.mk
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,8 +23,22 @@ $(COSIM): $(RTL)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	signoff run signoff/modulator.toml
+# every configuration in signoff/ side by side, each log printed whole once all have finished
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: cosim gds
+	mkdir -p build/logs
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+		test "$$(cat build/logs/signoff-$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
@@ -33,13 +49,47 @@ conversion: cosim
 
 # benches that carry no row, so that signoff run leaves them out: the first OTA's noise, the second OTA's gain at
 # its load, the comparator and the DAC, each at the three corners
-REVIEW_BENCHES := ota1_noise ota2_ac comparator dac
+REVIEW_BENCHES := comparator dac
 CORNERS        := tt slow_cold fast_hot
 
 reviews:
 	for bench in $(REVIEW_BENCHES); do for corner in $(CORNERS); do \
 		signoff sim signoff/modulator.toml $$bench --corner $$corner --out build/reviews/$$bench-$$corner || exit 1; \
 	done; done
+
+# records too long for CI, in reviews/records.toml: chgtol against the default at each corner, and the
+# full-period tone at tt with 10 ohm and with 20 ohm references (make -j2 tone-record runs both at once)
+solver-check: cosim
+	for corner in $(CORNERS); do \
+		signoff sim reviews/records.toml chgtol --corner $$corner --out build/records/chgtol-$$corner || exit 1; \
+	done
+
+# the top bench's circuit with trtol forced to 1 by XSPICE and set back to 7, bits and y1 compared
+xtrtol-check: cosim
+	for corner in $(CORNERS); do for bench in xtrtol_base xtrtol_fast; do \
+		signoff sim reviews/records.toml $$bench --corner $$corner --out build/records/$$bench-$$corner || exit 1; \
+	done; \
+	$(PYTHON) scripts/dsm_measure.py solver --folder build/records/xtrtol_base-$$corner/spec/xtrtol_base/$$corner \
+		--trace solver_base --other $(CURDIR)/build/records/xtrtol_fast-$$corner/spec/xtrtol_fast/$$corner/solver_xtrtol \
+		--names clock,bit,y1p,y1n --threshold 0.6 || exit 1; \
+	done
+
+tone-record: tone-period tone-ref20
+
+tone-period tone-ref20: cosim
+	signoff sim reviews/records.toml $(subst -,_,$@) --corner tt --out build/records/$@-tt
+
+records: solver-check xtrtol-check tone-record
+
+# each block's shortest bench once at the crossings of the specification's ranges, in reviews/crossings.toml
+CROSSING_BENCHES := ota1_ac ota1_loop int1_step int1_plate ota2_ac ota2_loop comparator dac clock bias_start
+CROSSINGS        := ff_hot_low ss_passive_fast ff_passive_slow
+
+crossings: cosim
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+		xargs -P 2 -n 2 sh -c 'signoff sim reviews/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
+			> build/crossings/$$0-$$1.log 2>&1; tail -n 4 build/crossings/$$0-$$1.log'
 
 clean:
 	rm -rf build spec

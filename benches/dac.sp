@@ -1,4 +1,4 @@
-DAC reference switches: Cdac1 settling in p2d and reference charge
+DAC reference switches: Cin1 and Cdac1 settling in p2d and reference charge
 
 vsup vdd 0 {vdd}
 
@@ -36,17 +36,23 @@ rqb qbsrc qb 2k
 cq q 0 5f
 cqb qb 0 5f
 
-xdut q qb p1d p1db p2d p2db vrefp vrefn vcm da1p da1n da2p da2n vdd 0 dac
+xdut q qb p1d p1db p2d p2db vrefp vrefn vcm dinp dinn da1p da1n da2p da2n vdd 0 dac
 
-* Cdac1 and Cdac2, bottom plates on the DAC side
-xc1p top1p da1p cap_cmim w=44.7u l=44.7u
-xc1n top1n da1n cap_cmim w=44.7u l=44.7u
+* Cin1, Cdac1 and Cdac2, bottom plates on the DAC side
+* Nothing drives the Cin1 plates in p1d here, so each p2d moves them a whole
+* reference span, more than the input's return ever asks.
+xc0p top1p dinp cap_cmim w=40u l=40u
+xc0n top1n dinn cap_cmim w=40u l=40u
+xc1p top1p da1p cap_cmim w=20u l=20u
+xc1n top1n da1n cap_cmim w=20u l=20u
 xc2p top2p da2p cap_cmim w=9.13u l=9.13u
 xc2n top2n da2n cap_cmim w=9.13u l=9.13u
 
 * bottom plates, 10 % (estimate)
-cb1p da1p 0 300f
-cb1n da1n 0 300f
+cb0p dinp 0 240f
+cb0n dinn 0 240f
+cb1p da1p 0 60f
+cb1n da1n 0 60f
 cb2p da2p 0 12.5f
 cb2n da2n 0 12.5f
 
@@ -59,37 +65,39 @@ rs2n top2n sum 1k
 
 .control
 set num_threads=1
-save da1p da1n da2p da2n p1d p2d vcm i(vrp) i(vrn) i(vsup)
+save dinp dinn da1p da1n da2p da2n p1d p2d vcm i(vrp) i(vrn) i(vsup)
 tran 20p 1000n
 
 let vh = 0.5*vecmax(v(p2d))
 let ok = 1
 
-* p2d windows: cycle 2 sends da1p to vrefn, cycle 3 to vrefp
+* p2d windows: cycle 2 sends the p plates to vrefn, cycle 3 to vrefp
 let settle = 0
 let settle_p1 = 0
-foreach start 300n 500n
-  let t_on = -1
-  let t_off = -1
-  meas tran t_on when v(p2d)=vh rise=1 td=$start
-  meas tran t_off when v(p2d)=vh fall=1 td=$start
-  if t_on le 0 or t_off le 0
-    let ok = 0
-  end
-  let v_start = -1
-  let v_end = -1
-  meas tran v_start find v(da1p) at=t_on
-  let t_final = t_off - 1n
-  meas tran v_end find v(da1p) at=t_final
-  let tol = 1e-3*abs(v_end - v_start)
-  let error = abs(v(da1p) - v_end)
-  let t_last = -1
-  meas tran t_last when error=tol cross=last from=t_on to=t_final
-  if t_last le 0 or abs(v_end - v_start) lt 0.2
-    let ok = 0
-  end
-  if t_last - t_on gt settle
-    let settle = t_last - t_on
+foreach node dinp da1p
+  foreach start 300n 500n
+    let t_on = -1
+    let t_off = -1
+    meas tran t_on when v(p2d)=vh rise=1 td=$start
+    meas tran t_off when v(p2d)=vh fall=1 td=$start
+    if t_on le 0 or t_off le 0
+      let ok = 0
+    end
+    let v_start = -1
+    let v_end = -1
+    meas tran v_start find v($node) at=t_on
+    let t_final = t_off - 1n
+    meas tran v_end find v($node) at=t_final
+    let tol = 1e-3*abs(v_end - v_start)
+    let error = abs(v($node) - v_end)
+    let t_last = -1
+    meas tran t_last when error=tol cross=last from=t_on to=t_final
+    if t_last le 0 or abs(v_end - v_start) lt 0.2
+      let ok = 0
+    end
+    if t_last - t_on gt settle
+      let settle = t_last - t_on
+    end
   end
 end
 

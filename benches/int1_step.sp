@@ -1,5 +1,6 @@
 * First integrator settling to 0.1 % of a full-scale step, trim codes 0, 16 and 31
 .include $ROOT/netlists/int1.sp
+.include $ROOT/benches/int2_load.sp
 
 .param fs_diff=0.6
 
@@ -29,44 +30,30 @@ xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clockgen
 xbias vrefp vrefn vcm ib1 ib2 vdd 0 bias
 * the second OTA's bias branch, as in the modulator
 xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=1u
-xdac q qb p1d p1db p2d p2db vrefp vrefn vcm da1p da1n da2p da2n vdd 0 dac
-* second integrator's Cdac2 plates, with their bottom-plate estimate
-xcd2p da2t da2p cap_cmim w=9.1u l=9.1u
-xcd2n da2t da2n cap_cmim w=9.1u l=9.1u
-cd2t da2t 0 30f
+xdac q qb p1d p1db p2d p2db vrefp vrefn vcm din16p din16n da1p da1n da2p da2n vdd 0 dac
 
 * y2 held at mid-scale by the second integrator's outputs
 ry2p vcm y2p 1k
 ry2n vcm y2n 1k
 
 * code 16 on the shared references, codes 0 and 31 on their own
-xc16 vinp vinn y1p16 y1n16 y2p y2n vcm vrefn ib1 da1p da1n lo lo lo lo lo hi
+xc16 vinp vinn y1p16 y1n16 y2p y2n vcm vrefn ib1 din16p din16n da1p da1n lo lo lo lo lo hi
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 xb0 vrefp vrefn vcm0 ib0 ib0b vdd 0 bias
 xib0 ib0b ib0b vdd vdd sg13_lv_pmos w=4u l=1u
-xdac0 q qb p1d p1db p2d p2db vrefp vrefn vcm0 da0p da0n da20p da20n vdd 0 dac
-xc0 vinp vinn y1p0 y1n0 y2p y2n vcm0 vrefn ib0 da0p da0n lo lo lo lo lo lo
+xdac0 q qb p1d p1db p2d p2db vrefp vrefn vcm0 din0p din0n da0p da0n da20p da20n vdd 0 dac
+xc0 vinp vinn y1p0 y1n0 y2p y2n vcm0 vrefn ib0 din0p din0n da0p da0n lo lo lo lo lo lo
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 xb31 vrefp vrefn vcm31 ib31 ib31b vdd 0 bias
 xib31 ib31b ib31b vdd vdd sg13_lv_pmos w=4u l=1u
-xdac31 q qb p1d p1db p2d p2db vrefp vrefn vcm31 da31p da31n da231p da231n vdd 0 dac
-xc31 vinp vinn y1p31 y1n31 y2p y2n vcm31 vrefn ib31 da31p da31n lo hi hi hi hi hi
+xdac31 q qb p1d p1db p2d p2db vrefp vrefn vcm31 din31p din31n da31p da31n da231p da231n vdd 0 dac
+xc31 vinp vinn y1p31 y1n31 y2p y2n vcm31 vrefn ib31 din31p din31n da31p da31n lo hi hi hi hi hi
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 
-* the second integrator's sampling switches and Cs2 load each output
-.subckt s2load y p1d p1db vcm vdd vss
-xtn y p1d a vss sg13_lv_nmos w=1u l=0.13u
-xtp y p1db a vdd sg13_lv_pmos w=2u l=0.13u
-xcs t a cap_cmim w=12.85u l=12.85u
-cb a vss 25f
-ct t vss 10f
-.ends
-xl16p y1p16 p1d p1db vcm vdd 0 s2load
-xl16n y1n16 p1d p1db vcm vdd 0 s2load
-xl0p y1p0 p1d p1db vcm vdd 0 s2load
-xl0n y1n0 p1d p1db vcm vdd 0 s2load
-xl31p y1p31 p1d p1db vcm vdd 0 s2load
-xl31n y1n31 p1d p1db vcm vdd 0 s2load
+* each copy drives the second integrator's sampling network
+xl16 y1p16 y1n16 vcm vrefn da2p da2n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
+xl0 y1p0 y1n0 vcm0 vrefn da20p da20n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
+xl31 y1p31 y1n31 vcm31 vrefn da231p da231n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
 .tran 1n 8.02u uic
 .save v(p2) v(y1p16) v(y1n16) v(y1p0) v(y1n0) v(y1p31) v(y1n31)

@@ -1,324 +1,292 @@
-First integrator loop stability: differential loop and output common-mode loop, trim codes 0, 16 and 31
+First integrator loop stability in both phases: differential and output common-mode loops, trim codes 0, 16 and 31
 
 * Both loops are measured with Tian's method (one voltage and one current injection, two ac runs
-* each). The clocks are held in p2, the charge-transfer phase, with the refresh capacitors on vcm.
-* The differential loop is broken at the OTA input pins, between the summing node and the gate.
+* each). The differential loop is broken at the OTA input pins, between the summing node and the gate.
 * The common-mode loop is broken across the CMFB gate resistor (xrcm) between the sense node cms
 * and the gate line cmg. The test source shorts that resistor, so its current in the voltage run
 * is taken from a replica resistor and removed from the measured current.
+* In p2 the summing node carries Cin1, Cdac1 and Cg. In p1 it carries only Ci1 and the pair, so the
+* feedback factor is higher there, and y1 drives the second integrator's Cs2.
 * Chokes of 1e12 H close the dc loops that an SC CMFB and an SC integrator need in a static phase.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* vcm from a decoupled divider, static clocks, trim levels
-vvcm vcmsrc 0 0.6
-rvcm vcmsrc vcm 50k
-cvcm vcm 0 20p
+* references
+vrp vrpsrc 0 {vrefp}
+rrp vrpsrc vrefp 10
+vrn vrnsrc 0 {vrefn}
+rrn vrnsrc vrefn 10
+
+* static clocks, one set for each phase
 vhi hi 0 {vdd}
-rp1 p1 0 1k
-rp1b p1b hi 1k
-rp2 p2 hi 1k
-rp2b p2b 0 1k
+rtp1 tp1 0 1k
+rtp1b tp1b hi 1k
+rtp2 tp2 hi 1k
+rtp2b tp2b 0 1k
+rhp1 hp1 hi 1k
+rhp1b hp1b 0 1k
+rhp2 hp2 0 1k
+rhp2b hp2b hi 1k
+
+* trim levels
 rlo lo 0 1k
 rhi hi2 hi 1k
-
-* input side of Cin1 and Cdac1 in p2
-vside sidesrc 0 0.6
-rside sidesrc side 200
-cbside side 0 0.56p
 
 * replica of the CMFB gate resistor
 vra ra 0 dc 0.35 ac 1
 xrrep ra rb vss rppd w=1u l=1u
 vrb rb 0 dc 0.35
 
-* code 0
-ib0 ib0 0 5u
-xc0 ip0 in0 op0 on0 vcm ib0 p1 p1b p2 p2b lo lo lo lo lo vdd vss ota1
-* feedback capacitors, top plate on the summing node
-xcip0 snn0 op0 cap_cmim w=89.4u l=89.4u
-cbcip0 op0 0 1.2p
-xcin0 snp0 on0 cap_cmim w=89.4u l=89.4u
-cbcin0 on0 0 1.2p
-* input, DAC and resonator capacitors
-xcinp0 snp0 side cap_cmim w=39.95u l=39.95u
-xcdacp0 snp0 side cap_cmim w=44.7u l=44.7u
-xcresp0 snp0 side cap_cmim w=2.25u l=2.25u
-xcinn0 snn0 side cap_cmim w=39.95u l=39.95u
-xcdacn0 snn0 side cap_cmim w=44.7u l=44.7u
-xcresn0 snn0 side cap_cmim w=2.25u l=2.25u
-cwsnp0 snp0 0 20f
-cwsnn0 snn0 0 20f
-* second integrator sampling capacitors and output wires
-rs2p0 op0 s2p0 500
-xcs2p0 0 s2p0 cap_cmim w=12.85u l=12.85u
-cbs2p0 s2p0 0 25f
-rs2n0 on0 s2n0 500
-xcs2n0 0 s2n0 cap_cmim w=12.85u l=12.85u
-cbs2n0 s2n0 0 25f
-cwop0 op0 0 30f
-cwon0 on0 0 30f
-* dc loops
-edf0 fbr0 0 on0 op0 1
-rfb0 fbr0 fb0 1e6
-cfb0 fb0 0 1
-esp0 dcp0 0 value={0.3 + 0.5*v(fb0)}
-lsp0 dcp0 snp0 1e12
-esn0 dcn0 0 value={0.3 - 0.5*v(fb0)}
-lsn0 dcn0 snn0 1e12
-ecm0 cmd0 0 value={v(xc0.vbcm) + 4*(0.5*(v(op0)+v(on0)) - v(vcm))}
-lcm0 cmd0 xc0.cms 1e12
-* injection sources
-vdp0 ip0 snp0 dc 0 ac 0
-idp0 0 ip0 dc 0 ac 0
-vdn0 in0 snn0 dc 0 ac 0
-idn0 0 in0 dc 0 ac 0
-vcc0 xc0.cmg xc0.cms dc 0 ac 0
-icc0 0 xc0.cmg dc 0 ac 0
+* charge-transfer network of p2
+.subckt transfer snp snn op on
+xcip snn op cap_cmim w=89.4u l=89.4u
+cbcip op 0 1.2p
+xcin snp on cap_cmim w=89.4u l=89.4u
+cbcin on 0 1.2p
+* input plates driven by the DAC and vcm switches
+vside sidesrc 0 0.6
+rside sidesrc side 200
+cbside side 0 0.3p
+xcinp snp side cap_cmim w=40u l=40u
+xcdacp snp side cap_cmim w=19.95u l=19.95u
+xcgp snp side cap_cmim w=2.3u l=2.3u
+xcinn snn side cap_cmim w=40u l=40u
+xcdacn snn side cap_cmim w=19.95u l=19.95u
+xcgn snn side cap_cmim w=2.3u l=2.3u
+* summing-node wires and switch junctions
+cwsnp snp 0 35f
+cwsnn snn 0 35f
+* y1 wires and the second integrator's open input switches
+cwop op 0 40f
+cwon on 0 40f
+.ends transfer
 
-* code 16
-ib16 ib16 0 5u
-xc16 ip16 in16 op16 on16 vcm ib16 p1 p1b p2 p2b lo lo lo lo hi2 vdd vss ota1
-* feedback capacitors, top plate on the summing node
-xcip16 snn16 op16 cap_cmim w=89.4u l=89.4u
-cbcip16 op16 0 1.2p
-xcin16 snp16 on16 cap_cmim w=89.4u l=89.4u
-cbcin16 on16 0 1.2p
-* input, DAC and resonator capacitors
-xcinp16 snp16 side cap_cmim w=39.95u l=39.95u
-xcdacp16 snp16 side cap_cmim w=44.7u l=44.7u
-xcresp16 snp16 side cap_cmim w=2.25u l=2.25u
-xcinn16 snn16 side cap_cmim w=39.95u l=39.95u
-xcdacn16 snn16 side cap_cmim w=44.7u l=44.7u
-xcresn16 snn16 side cap_cmim w=2.25u l=2.25u
-cwsnp16 snp16 0 20f
-cwsnn16 snn16 0 20f
-* second integrator sampling capacitors and output wires
-rs2p16 op16 s2p16 500
-xcs2p16 0 s2p16 cap_cmim w=12.85u l=12.85u
-cbs2p16 s2p16 0 25f
-rs2n16 on16 s2n16 500
-xcs2n16 0 s2n16 cap_cmim w=12.85u l=12.85u
-cbs2n16 s2n16 0 25f
-cwop16 op16 0 30f
-cwon16 on16 0 30f
-* dc loops
-edf16 fbr16 0 on16 op16 1
-rfb16 fbr16 fb16 1e6
-cfb16 fb16 0 1
-esp16 dcp16 0 value={0.3 + 0.5*v(fb16)}
-lsp16 dcp16 snp16 1e12
-esn16 dcn16 0 value={0.3 - 0.5*v(fb16)}
-lsn16 dcn16 snn16 1e12
-ecm16 cmd16 0 value={v(xc16.vbcm) + 4*(0.5*(v(op16)+v(on16)) - v(vcm))}
-lcm16 cmd16 xc16.cms 1e12
-* injection sources
-vdp16 ip16 snp16 dc 0 ac 0
-idp16 0 ip16 dc 0 ac 0
-vdn16 in16 snn16 dc 0 ac 0
-idn16 0 in16 dc 0 ac 0
-vcc16 xc16.cmg xc16.cms dc 0 ac 0
-icc16 0 xc16.cmg dc 0 ac 0
+* hold network of p1
+.subckt hold snp snn op on
+xcip snn op cap_cmim w=89.4u l=89.4u
+cbcip op 0 1.2p
+xcin snp on cap_cmim w=89.4u l=89.4u
+cbcin on 0 1.2p
+* summing-node wires and the open switch to Cin1
+cwsnp snp 0 25f
+cwsnn snn 0 25f
+* second integrator sampling Cs2 through its switches
+rs2p op s2p 500
+xcs2p 0 s2p cap_cmim w=12.85u l=12.85u
+cbs2p s2p 0 25f
+rs2n on s2n 500
+xcs2n 0 s2n cap_cmim w=12.85u l=12.85u
+cbs2n s2n 0 25f
+cwop op 0 40f
+cwon on 0 40f
+.ends hold
 
-* code 31
-ib31 ib31 0 5u
-xc31 ip31 in31 op31 on31 vcm ib31 p1 p1b p2 p2b hi2 hi2 hi2 hi2 hi2 vdd vss ota1
-* feedback capacitors, top plate on the summing node
-xcip31 snn31 op31 cap_cmim w=89.4u l=89.4u
-cbcip31 op31 0 1.2p
-xcin31 snp31 on31 cap_cmim w=89.4u l=89.4u
-cbcin31 on31 0 1.2p
-* input, DAC and resonator capacitors
-xcinp31 snp31 side cap_cmim w=39.95u l=39.95u
-xcdacp31 snp31 side cap_cmim w=44.7u l=44.7u
-xcresp31 snp31 side cap_cmim w=2.25u l=2.25u
-xcinn31 snn31 side cap_cmim w=39.95u l=39.95u
-xcdacn31 snn31 side cap_cmim w=44.7u l=44.7u
-xcresn31 snn31 side cap_cmim w=2.25u l=2.25u
-cwsnp31 snp31 0 20f
-cwsnn31 snn31 0 20f
-* second integrator sampling capacitors and output wires
-rs2p31 op31 s2p31 500
-xcs2p31 0 s2p31 cap_cmim w=12.85u l=12.85u
-cbs2p31 s2p31 0 25f
-rs2n31 on31 s2n31 500
-xcs2n31 0 s2n31 cap_cmim w=12.85u l=12.85u
-cbs2n31 s2n31 0 25f
-cwop31 op31 0 30f
-cwon31 on31 0 30f
 * dc loops
-edf31 fbr31 0 on31 op31 1
-rfb31 fbr31 fb31 1e6
-cfb31 fb31 0 1
-esp31 dcp31 0 value={0.3 + 0.5*v(fb31)}
-lsp31 dcp31 snp31 1e12
-esn31 dcn31 0 value={0.3 - 0.5*v(fb31)}
-lsn31 dcn31 snn31 1e12
-ecm31 cmd31 0 value={v(xc31.vbcm) + 4*(0.5*(v(op31)+v(on31)) - v(vcm))}
-lcm31 cmd31 xc31.cms 1e12
-* injection sources
-vdp31 ip31 snp31 dc 0 ac 0
-idp31 0 ip31 dc 0 ac 0
-vdn31 in31 snn31 dc 0 ac 0
-idn31 0 in31 dc 0 ac 0
-vcc31 xc31.cmg xc31.cms dc 0 ac 0
-icc31 0 xc31.cmg dc 0 ac 0
+.subckt dcloops snp snn op on vbcm cms vcm
+edf fbr 0 on op 1
+rfb fbr fb 1e6
+cfb fb 0 1
+esp dcp 0 value={0.3 + 0.5*v(fb)}
+lsp dcp snp 1e12
+esn dcn 0 value={0.3 - 0.5*v(fb)}
+lsn dcn snn 1e12
+ecm cmd 0 value={v(vbcm) + 4*(0.5*(v(op)+v(on)) - v(vcm))}
+lcm cmd cms 1e12
+.ends dcloops
+
+* p2, code 0
+xbc0p2 vrefp vrefn vcmc0p2 ibc0p2 ibxc0p2 vdd vss bias
+xlc0p2 ibxc0p2 ibxc0p2 vdd vdd sg13_lv_pmos w=4u l=1u
+xcc0p2 ipc0p2 inc0p2 opc0p2 onc0p2 vcmc0p2 ibc0p2 tp1 tp1b tp2 tp2b lo lo lo lo lo vdd vss ota1
+xnc0p2 snpc0p2 snnc0p2 opc0p2 onc0p2 transfer
+xdc0p2 snpc0p2 snnc0p2 opc0p2 onc0p2 xcc0p2.vbcm xcc0p2.cms vcmc0p2 dcloops
+vdpc0p2 ipc0p2 snpc0p2 dc 0 ac 0
+idpc0p2 0 ipc0p2 dc 0 ac 0
+vdnc0p2 inc0p2 snnc0p2 dc 0 ac 0
+idnc0p2 0 inc0p2 dc 0 ac 0
+vccc0p2 xcc0p2.cmg xcc0p2.cms dc 0 ac 0
+iccc0p2 0 xcc0p2.cmg dc 0 ac 0
+
+* p2, code 16
+xbc16p2 vrefp vrefn vcmc16p2 ibc16p2 ibxc16p2 vdd vss bias
+xlc16p2 ibxc16p2 ibxc16p2 vdd vdd sg13_lv_pmos w=4u l=1u
+xcc16p2 ipc16p2 inc16p2 opc16p2 onc16p2 vcmc16p2 ibc16p2 tp1 tp1b tp2 tp2b lo lo lo lo hi2 vdd vss ota1
+xnc16p2 snpc16p2 snnc16p2 opc16p2 onc16p2 transfer
+xdc16p2 snpc16p2 snnc16p2 opc16p2 onc16p2 xcc16p2.vbcm xcc16p2.cms vcmc16p2 dcloops
+vdpc16p2 ipc16p2 snpc16p2 dc 0 ac 0
+idpc16p2 0 ipc16p2 dc 0 ac 0
+vdnc16p2 inc16p2 snnc16p2 dc 0 ac 0
+idnc16p2 0 inc16p2 dc 0 ac 0
+vccc16p2 xcc16p2.cmg xcc16p2.cms dc 0 ac 0
+iccc16p2 0 xcc16p2.cmg dc 0 ac 0
+
+* p2, code 31
+xbc31p2 vrefp vrefn vcmc31p2 ibc31p2 ibxc31p2 vdd vss bias
+xlc31p2 ibxc31p2 ibxc31p2 vdd vdd sg13_lv_pmos w=4u l=1u
+xcc31p2 ipc31p2 inc31p2 opc31p2 onc31p2 vcmc31p2 ibc31p2 tp1 tp1b tp2 tp2b hi2 hi2 hi2 hi2 hi2 vdd vss ota1
+xnc31p2 snpc31p2 snnc31p2 opc31p2 onc31p2 transfer
+xdc31p2 snpc31p2 snnc31p2 opc31p2 onc31p2 xcc31p2.vbcm xcc31p2.cms vcmc31p2 dcloops
+vdpc31p2 ipc31p2 snpc31p2 dc 0 ac 0
+idpc31p2 0 ipc31p2 dc 0 ac 0
+vdnc31p2 inc31p2 snnc31p2 dc 0 ac 0
+idnc31p2 0 inc31p2 dc 0 ac 0
+vccc31p2 xcc31p2.cmg xcc31p2.cms dc 0 ac 0
+iccc31p2 0 xcc31p2.cmg dc 0 ac 0
+
+* p1, code 0
+xbc0p1 vrefp vrefn vcmc0p1 ibc0p1 ibxc0p1 vdd vss bias
+xlc0p1 ibxc0p1 ibxc0p1 vdd vdd sg13_lv_pmos w=4u l=1u
+xcc0p1 ipc0p1 inc0p1 opc0p1 onc0p1 vcmc0p1 ibc0p1 hp1 hp1b hp2 hp2b lo lo lo lo lo vdd vss ota1
+xnc0p1 snpc0p1 snnc0p1 opc0p1 onc0p1 hold
+xdc0p1 snpc0p1 snnc0p1 opc0p1 onc0p1 xcc0p1.vbcm xcc0p1.cms vcmc0p1 dcloops
+vdpc0p1 ipc0p1 snpc0p1 dc 0 ac 0
+idpc0p1 0 ipc0p1 dc 0 ac 0
+vdnc0p1 inc0p1 snnc0p1 dc 0 ac 0
+idnc0p1 0 inc0p1 dc 0 ac 0
+vccc0p1 xcc0p1.cmg xcc0p1.cms dc 0 ac 0
+iccc0p1 0 xcc0p1.cmg dc 0 ac 0
+
+* p1, code 16
+xbc16p1 vrefp vrefn vcmc16p1 ibc16p1 ibxc16p1 vdd vss bias
+xlc16p1 ibxc16p1 ibxc16p1 vdd vdd sg13_lv_pmos w=4u l=1u
+xcc16p1 ipc16p1 inc16p1 opc16p1 onc16p1 vcmc16p1 ibc16p1 hp1 hp1b hp2 hp2b lo lo lo lo hi2 vdd vss ota1
+xnc16p1 snpc16p1 snnc16p1 opc16p1 onc16p1 hold
+xdc16p1 snpc16p1 snnc16p1 opc16p1 onc16p1 xcc16p1.vbcm xcc16p1.cms vcmc16p1 dcloops
+vdpc16p1 ipc16p1 snpc16p1 dc 0 ac 0
+idpc16p1 0 ipc16p1 dc 0 ac 0
+vdnc16p1 inc16p1 snnc16p1 dc 0 ac 0
+idnc16p1 0 inc16p1 dc 0 ac 0
+vccc16p1 xcc16p1.cmg xcc16p1.cms dc 0 ac 0
+iccc16p1 0 xcc16p1.cmg dc 0 ac 0
+
+* p1, code 31
+xbc31p1 vrefp vrefn vcmc31p1 ibc31p1 ibxc31p1 vdd vss bias
+xlc31p1 ibxc31p1 ibxc31p1 vdd vdd sg13_lv_pmos w=4u l=1u
+xcc31p1 ipc31p1 inc31p1 opc31p1 onc31p1 vcmc31p1 ibc31p1 hp1 hp1b hp2 hp2b hi2 hi2 hi2 hi2 hi2 vdd vss ota1
+xnc31p1 snpc31p1 snnc31p1 opc31p1 onc31p1 hold
+xdc31p1 snpc31p1 snnc31p1 opc31p1 onc31p1 xcc31p1.vbcm xcc31p1.cms vcmc31p1 dcloops
+vdpc31p1 ipc31p1 snpc31p1 dc 0 ac 0
+idpc31p1 0 ipc31p1 dc 0 ac 0
+vdnc31p1 inc31p1 snnc31p1 dc 0 ac 0
+idnc31p1 0 inc31p1 dc 0 ac 0
+vccc31p1 xcc31p1.cmg xcc31p1.cms dc 0 ac 0
+iccc31p1 0 xcc31p1.cmg dc 0 ac 0
+
+* A 1e12 Ohm shunt on every node helps the operating point converge with the bias cell, where
+* gmin and source stepping fail. It is far above every impedance in the measured band.
+.option rshunt=1e12
 
 .control
 set num_threads=1
 op
-ac dec 40 1e3 1e9
+set cases = ( c0p2 c16p2 c31p2 c0p1 c16p1 c31p1 )
 
-alter vdp0 acmag=1
-alter vdn0 acmag=1
-alter vdn0 acphase=180
-alter vdp16 acmag=1
-alter vdn16 acmag=1
-alter vdn16 acphase=180
-alter vdp31 acmag=1
-alter vdn31 acmag=1
-alter vdn31 acphase=180
+* four ac runs: differential voltage and current, common-mode voltage and current
 ac dec 40 1e3 1e9
-alter vdp0 acmag=0
-alter vdn0 acmag=0
-alter idp0 acmag=1
-alter idn0 acmag=1
-alter idn0 acphase=180
-alter vdp16 acmag=0
-alter vdn16 acmag=0
-alter idp16 acmag=1
-alter idn16 acmag=1
-alter idn16 acphase=180
-alter vdp31 acmag=0
-alter vdn31 acmag=0
-alter idp31 acmag=1
-alter idn31 acmag=1
-alter idn31 acphase=180
-ac dec 40 1e3 1e9
-alter idp0 acmag=0
-alter idn0 acmag=0
-alter vcc0 acmag=1
-alter idp16 acmag=0
-alter idn16 acmag=0
-alter vcc16 acmag=1
-alter idp31 acmag=0
-alter idn31 acmag=0
-alter vcc31 acmag=1
-ac dec 40 1e3 1e9
-alter vcc0 acmag=0
-alter icc0 acmag=1
-alter vcc16 acmag=0
-alter icc16 acmag=1
-alter vcc31 acmag=0
-alter icc31 acmag=1
-ac dec 40 1e3 1e9
-
-* code 0
-let v1 = 0.5*(ac2.v(ip0) - ac2.v(in0))
-let i1 = 0.5*(ac2.i(vdp0) - ac2.i(vdn0))
-let v2 = 0.5*(ac3.v(ip0) - ac3.v(in0))
-let i2 = 0.5*(ac3.i(vdp0) - ac3.i(vdn0))
-let td = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tdm = mag(td)
-let tdp = 180/pi*cph(td)
-meas ac fd_hz_c0 when tdm=1 fall=1
-meas ac phd_deg_c0 find tdp at=fd_hz_c0
-let pm_deg_c0 = 180 + phd_deg_c0
-let ugf_mhz_c0 = fd_hz_c0/1e6
-let v1 = ac4.v(xc0.cmg)
-let i1 = ac4.i(vcc0) + ac4.i(vrb)
-let v2 = ac5.v(xc0.cmg)
-let i2 = ac5.i(vcc0)
-let tc = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tcm = mag(tc)
-let tcp = 180/pi*cph(tc)
-meas ac fc_hz_c0 when tcm=1 fall=1
-meas ac phc_deg_c0 find tcp at=fc_hz_c0
-let cm_pm_deg_c0 = 180 + phc_deg_c0
-let cm_ugf_mhz_c0 = fc_hz_c0/1e6
-let cm_dc_db_c0 = db(tcm[0])
-
-* code 16
-let v1 = 0.5*(ac2.v(ip16) - ac2.v(in16))
-let i1 = 0.5*(ac2.i(vdp16) - ac2.i(vdn16))
-let v2 = 0.5*(ac3.v(ip16) - ac3.v(in16))
-let i2 = 0.5*(ac3.i(vdp16) - ac3.i(vdn16))
-let td = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tdm = mag(td)
-let tdp = 180/pi*cph(td)
-meas ac fd_hz_c16 when tdm=1 fall=1
-meas ac phd_deg_c16 find tdp at=fd_hz_c16
-let pm_deg_c16 = 180 + phd_deg_c16
-let ugf_mhz_c16 = fd_hz_c16/1e6
-let v1 = ac4.v(xc16.cmg)
-let i1 = ac4.i(vcc16) + ac4.i(vrb)
-let v2 = ac5.v(xc16.cmg)
-let i2 = ac5.i(vcc16)
-let tc = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tcm = mag(tc)
-let tcp = 180/pi*cph(tc)
-meas ac fc_hz_c16 when tcm=1 fall=1
-meas ac phc_deg_c16 find tcp at=fc_hz_c16
-let cm_pm_deg_c16 = 180 + phc_deg_c16
-let cm_ugf_mhz_c16 = fc_hz_c16/1e6
-let cm_dc_db_c16 = db(tcm[0])
-
-* code 31
-let v1 = 0.5*(ac2.v(ip31) - ac2.v(in31))
-let i1 = 0.5*(ac2.i(vdp31) - ac2.i(vdn31))
-let v2 = 0.5*(ac3.v(ip31) - ac3.v(in31))
-let i2 = 0.5*(ac3.i(vdp31) - ac3.i(vdn31))
-let td = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tdm = mag(td)
-let tdp = 180/pi*cph(td)
-meas ac fd_hz_c31 when tdm=1 fall=1
-meas ac phd_deg_c31 find tdp at=fd_hz_c31
-let pm_deg_c31 = 180 + phd_deg_c31
-let ugf_mhz_c31 = fd_hz_c31/1e6
-let v1 = ac4.v(xc31.cmg)
-let i1 = ac4.i(vcc31) + ac4.i(vrb)
-let v2 = ac5.v(xc31.cmg)
-let i2 = ac5.i(vcc31)
-let tc = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tcm = mag(tc)
-let tcp = 180/pi*cph(tc)
-meas ac fc_hz_c31 when tcm=1 fall=1
-meas ac phc_deg_c31 find tcp at=fc_hz_c31
-let cm_pm_deg_c31 = 180 + phc_deg_c31
-let cm_ugf_mhz_c31 = fc_hz_c31/1e6
-let cm_dc_db_c31 = db(tcm[0])
-
-let pm_deg = pm_deg_c0
-if pm_deg_c16 < pm_deg
-  let pm_deg = pm_deg_c16
+foreach c $cases
+  alter vdp{$c} acmag=1
+  alter vdn{$c} acmag=1
+  alter vdn{$c} acphase=180
 end
-if pm_deg_c31 < pm_deg
-  let pm_deg = pm_deg_c31
+ac dec 40 1e3 1e9
+foreach c $cases
+  alter vdp{$c} acmag=0
+  alter vdn{$c} acmag=0
+  alter idp{$c} acmag=1
+  alter idn{$c} acmag=1
+  alter idn{$c} acphase=180
 end
-let cm_pm_deg = cm_pm_deg_c0
-if cm_pm_deg_c16 < cm_pm_deg
-  let cm_pm_deg = cm_pm_deg_c16
+ac dec 40 1e3 1e9
+foreach c $cases
+  alter idp{$c} acmag=0
+  alter idn{$c} acmag=0
+  alter vcc{$c} acmag=1
 end
-if cm_pm_deg_c31 < cm_pm_deg
-  let cm_pm_deg = cm_pm_deg_c31
+ac dec 40 1e3 1e9
+foreach c $cases
+  alter vcc{$c} acmag=0
+  alter icc{$c} acmag=1
 end
-echo "pm_deg_c0 = $&pm_deg_c0"
-echo "ugf_mhz_c0 = $&ugf_mhz_c0"
-echo "cm_pm_deg_c0 = $&cm_pm_deg_c0"
-echo "cm_ugf_mhz_c0 = $&cm_ugf_mhz_c0"
-echo "cm_dc_db_c0 = $&cm_dc_db_c0"
-echo "pm_deg_c16 = $&pm_deg_c16"
-echo "ugf_mhz_c16 = $&ugf_mhz_c16"
-echo "cm_pm_deg_c16 = $&cm_pm_deg_c16"
-echo "cm_ugf_mhz_c16 = $&cm_ugf_mhz_c16"
-echo "cm_dc_db_c16 = $&cm_dc_db_c16"
-echo "pm_deg_c31 = $&pm_deg_c31"
-echo "ugf_mhz_c31 = $&ugf_mhz_c31"
-echo "cm_pm_deg_c31 = $&cm_pm_deg_c31"
-echo "cm_ugf_mhz_c31 = $&cm_ugf_mhz_c31"
-echo "cm_dc_db_c31 = $&cm_dc_db_c31"
-echo "pm_deg = $&pm_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
+ac dec 40 1e3 1e9
+
+* margins of each case, with sentinels that a failed measure leaves in place
+let failed = 0
+let pm_deg = 360
+let cm_pm_deg = 360
+foreach ph p2 p1
+  let pm_worst_{$ph} = 360
+  let cm_pm_worst_{$ph} = 360
+  foreach code 0 16 31
+    let v1 = 0.5*(ac2.v(ipc{$code}{$ph}) - ac2.v(inc{$code}{$ph}))
+    let i1 = 0.5*(ac2.i(vdpc{$code}{$ph}) - ac2.i(vdnc{$code}{$ph}))
+    let v2 = 0.5*(ac3.v(ipc{$code}{$ph}) - ac3.v(inc{$code}{$ph}))
+    let i2 = 0.5*(ac3.i(vdpc{$code}{$ph}) - ac3.i(vdnc{$code}{$ph}))
+    let td = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+    let tdm = mag(td)
+    let tdp = 180/pi*cph(td)
+    let fd = -1
+    let phd = 0
+    meas ac fd when tdm=1 fall=1
+    meas ac phd find tdp at=fd
+    let v1 = ac4.v(xcc{$code}{$ph}.cmg)
+    let i1 = ac4.i(vccc{$code}{$ph}) + ac4.i(vrb)
+    let v2 = ac5.v(xcc{$code}{$ph}.cmg)
+    let i2 = ac5.i(vccc{$code}{$ph})
+    let tc = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+    let tcm = mag(tc)
+    let tcp = 180/pi*cph(tc)
+    let fc = -1
+    let phc = 0
+    meas ac fc when tcm=1 fall=1
+    meas ac phc find tcp at=fc
+    if fd < 0
+      let failed = failed + 1
+    end
+    if fc < 0
+      let failed = failed + 1
+    end
+    let pm = 180 + phd
+    let cm_pm = 180 + phc
+    let ugf_mhz = fd/1e6
+    let cm_ugf_mhz = fc/1e6
+    let loop_dc_db = db(tdm[0])
+    let cm_dc_db = db(tcm[0])
+    echo "pm_deg_{$ph}_c{$code} = $&pm"
+    echo "ugf_mhz_{$ph}_c{$code} = $&ugf_mhz"
+    echo "loop_dc_db_{$ph}_c{$code} = $&loop_dc_db"
+    echo "cm_pm_deg_{$ph}_c{$code} = $&cm_pm"
+    echo "cm_ugf_mhz_{$ph}_c{$code} = $&cm_ugf_mhz"
+    echo "cm_dc_db_{$ph}_c{$code} = $&cm_dc_db"
+    let worst = pm_worst_{$ph}
+    if pm < worst
+      let pm_worst_{$ph} = pm
+    end
+    let worst = cm_pm_worst_{$ph}
+    if cm_pm < worst
+      let cm_pm_worst_{$ph} = cm_pm
+    end
+  end
+  let worst = pm_worst_{$ph}
+  if worst < pm_deg
+    let pm_deg = worst
+  end
+  let worst = cm_pm_worst_{$ph}
+  if worst < cm_pm_deg
+    let cm_pm_deg = worst
+  end
+end
+
+* worst over codes, each phase and both
+if failed = 0
+  echo "pm_deg_p2 = $&pm_worst_p2"
+  echo "pm_deg_p1 = $&pm_worst_p1"
+  echo "cm_pm_deg_p2 = $&cm_pm_worst_p2"
+  echo "cm_pm_deg_p1 = $&cm_pm_worst_p1"
+  echo "pm_deg = $&pm_deg"
+  echo "cm_pm_deg = $&cm_pm_deg"
+else
+  echo "ota1_loop: $&failed crossover measures failed, no worst-case figures printed"
+end
 .endc
 .end

@@ -2,16 +2,16 @@ ota2 open-loop gain and bandwidth with the charge-transfer load
 
 vdd vdd 0 {vdd}
 
-* 5 uA pulled out of ib by the bias block mirror
-iref vdd biasref 5u
-xnref biasref biasref 0 0 sg13_lv_nmos w=3u l=4u
-xnmir ib biasref 0 0 sg13_lv_nmos w=3u l=4u
+* references through their source resistance, bias cell for ib and vcm
+vrp vrpsrc 0 {vrefp}
+rrp vrpsrc vrefp 10
+vrn vrnsrc 0 {vrefn}
+rrn vrnsrc vrefn 10
+rvcmi vrnsrc vcmi 50
+xbias vrefp vrefn vcm ib1 ib vdd 0 bias
 
-* references through their source resistance
-vvcm vcmsrc 0 0.6
-rvcm vcmsrc vcm 1k
-vvcmi vcmisrc 0 {vrefn}
-rvcmi vcmisrc vcmi 50
+* the other output feeds the first OTA's tail mirror diode
+xload1 ib1 ib1 vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
 * phases held for charge transfer: p2 high, p1 low
 vp1 p1src 0 0
@@ -32,10 +32,11 @@ rinn innsrc inn 100
 vsupply vdd vddota 0
 xdut inp inn outp outn vcm ib p1 p1b p2 p2b vddota 0 ota2
 
-* The switched-capacitor CMFB gives ctrl no dc path. A 1 MH choke from vfix sets it,
-* with vfix found below so that the output common mode sits at vcm.
+* The switched-capacitor CMFB gives ctrl no dc path. A 1 MH choke sets it from a
+* dc servo that holds the output common mode at vcm, as the CMFB does on average, so
+* the output swing sweep below stays centred. The choke keeps the servo out of the ac run.
 lfix xdut.ctrl fix 1meg
-vfix fix 0 0.3
+bfix fix 0 v = min(max(0.4 + 200 * ((v(outp) + v(outn)) / 2 - v(vcm)), 0), 0.9)
 
 * Each output carries Ci2 in series with the far summing node, which holds Cs2 and Cdac2
 * through their switches, the wire and the OTA input. The input is copied from xdut in a
@@ -80,31 +81,21 @@ cwon outn 0 20f
 
 .control
 set num_threads=1
-let lo = 0
-let hi = 0.8
-let mid = 0.4
-let cin = 0
 let dc_gain_db = 0
 let gbw = 0
-let gain_high = 0
-let gain_low = 0
-let gain_swing_db = 0
+let cin = 0
 let supply_ua = 0
 let cin_ff = 0
 let gbw_mhz = 0
+let outcm_mv = 0
+let vod_top = 0
+let vod_bottom = 0
 let gain_swing = 0
+let dc_gain_db_swing = 0
 
-repeat 30
-  let mid = (lo + hi)/2
-  alter vfix dc = $&mid
-  op
-  if (v(outp) + v(outn))/2 > v(vcm)
-    let lo = mid
-  else
-    let hi = mid
-  end
-end
+op
 let supply_ua = i(vsupply)*1e6
+let outcm_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 
 * input capacitance of xdut at 1 MHz, copied to the far summing nodes
 ac lin 1 1meg 1meg
@@ -121,27 +112,29 @@ let gbw = 0
 meas ac gbw when gmag=1 fall=1
 let gbw_mhz = gbw/1e6
 
-* gain with each output 0.2 V from the common mode, from a dc sweep of inp
-dc vinp -1.5m 1.5m 2u
+* Worst incremental gain while each output swings 0.25 V either side of vcm. The sweep
+* must reach both ends, or no figure is printed.
+dc vinp -12m 12m 10u
 let vod = v(outp) - v(outn)
 let slope = deriv(vod)/deriv(v(inp) - v(inn))
-let gain_high = 0
-let gain_low = 0
-meas dc gain_high find slope when vod=0.4
-meas dc gain_low find slope when vod=-0.4
-let gain_swing = gain_high
-if gain_low < gain_high
-  let gain_swing = gain_low
-end
-let gain_swing_db = db(gain_swing)
+let vod_top = vecmax(vod)
+let vod_bottom = vecmin(vod)
+let inside = abs(vod) le 0.5
+let slope_inside = slope*inside + 1e9*(1 - inside)
+let gain_swing = vecmin(slope_inside)
+let dc_gain_db_swing = db(gain_swing)
 
-echo "ota2 supply current $&supply_ua uA, input capacitance $&cin_ff fF"
+echo "ota2 supply current $&supply_ua uA, input capacitance $&cin_ff fF, output cm $&outcm_mv mV from vcm"
 if gbw > 0
   echo "dc_gain_db = $&dc_gain_db"
   echo "gbw_mhz = $&gbw_mhz"
 end
-if gain_swing > 0
-  echo "gain_swing_db = $&gain_swing_db"
+if vod_top ge 0.5
+  if vod_bottom le -0.5
+    if gain_swing gt 0
+      echo "dc_gain_db_swing = $&dc_gain_db_swing"
+    end
+  end
 end
 echo "supply_ua = $&supply_ua"
 .endc

@@ -2,17 +2,14 @@ ota2 differential and common-mode loop gain of the second integrator in charge t
 
 vdd vdd 0 {vdd}
 
-* 5 uA pulled out of ib by the bias block mirror, one output for each OTA here
-iref vdd biasref 5u
-xnref biasref biasref 0 0 sg13_lv_nmos w=3u l=4u
-xnmir ib biasref 0 0 sg13_lv_nmos w=3u l=4u
-xnmirstep tib biasref 0 0 sg13_lv_nmos w=3u l=4u
-
-* references through their source resistance
-vvcm vcmsrc 0 0.6
-rvcm vcmsrc vcm 1k
-vvcmi vcmisrc 0 {vrefn}
-rvcmi vcmisrc vcmi 50
+* references through their source resistance, bias cell for ib and vcm
+* with one output for each OTA here
+vrp vrpsrc 0 {vrefp}
+rrp vrpsrc vrefp 10
+vrn vrnsrc 0 {vrefn}
+rrn vrnsrc vrefn 10
+rvcmi vrnsrc vcmi 50
+xbias vrefp vrefn vcm ib tib vdd 0 bias
 
 * phases held for charge transfer: p2 high, p1 low
 vp1 p1src 0 0
@@ -149,6 +146,7 @@ let cm_ct = 0
 let fu_ct = 0
 let pm_hold = 0
 let cm_hold = 0
+let pm_deg = 0
 let cm_pm_deg = 0
 let loop_unity_mhz = 0
 let vstart = 0
@@ -247,6 +245,10 @@ repeat 2
   let phase = phase + 1
 end
 
+let pm_deg = pm_ct
+if pm_hold < pm_ct
+  let pm_deg = pm_hold
+end
 let cm_pm_deg = cm_ct
 if cm_hold < cm_ct
   let cm_pm_deg = cm_hold
@@ -262,6 +264,12 @@ alter rswsp = 1k
 alter rswdp = 1k
 alter rswsn = 1k
 alter rswdn = 1k
+
+* The 1 MH chokes of the ac part stopped the first time step once the bias cell fed it.
+* They only hold dc there, so they are made 1 H for the step.
+alter lfix = 1
+alter lbiasp = 1
+alter lbiasn = 1
 tran 0.1n 400n
 let vod = v(toutp) - v(toutn)
 meas tran vstart find vod at=299n
@@ -273,15 +281,19 @@ meas tran tlast when err=$&band cross=last from=301n to=393n
 let settle_ns = (tlast - 301n)*1e9
 let step_mv = (vend - vstart)*1e3
 
+* both phases must have found their unity crossings, or no margin is printed
 if fu_ct > 0
-  echo "pm_deg = $&pm_ct"
-  echo "loop_unity_mhz = $&loop_unity_mhz"
+  if pm_hold > 0
+    echo "pm_deg = $&pm_deg"
+    echo "pm_transfer_deg = $&pm_ct"
+    echo "pm_hold_deg = $&pm_hold"
+    echo "loop_unity_mhz = $&loop_unity_mhz"
+  end
 end
 if cm_pm_deg > 0
   echo "cm_pm_deg = $&cm_pm_deg"
-end
-if pm_hold > 0
-  echo "pm_hold_deg = $&pm_hold"
+  echo "cm_pm_transfer_deg = $&cm_ct"
+  echo "cm_pm_hold_deg = $&cm_hold"
 end
 echo "step_mv = $&step_mv"
 if tlast > 301n

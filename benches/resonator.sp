@@ -1,5 +1,6 @@
 * Resonator sign and size: y1 must ramp by -g y2 each cycle for a held y2
 .include $ROOT/netlists/int1.sp
+.include $ROOT/benches/int2_load.sp
 
 .param y2diff=0.3
 
@@ -26,27 +27,21 @@ vhn hn 0 pwl(0 0 1u {0.6-y2diff/2})
 rhp hp y2hp 1k
 rhn hn y2hn 1k
 
-* input shorted, DAC plates on vcm, code 16
-rdp vcm da1p 1k
-rdn vcm da1n 1k
-rdpn vcmn da2p 1k
-rdnn vcmn da2n 1k
-xpos vcm vcm y1pa y1na y2hp y2hn vcm vrefn ib1 da1p da1n hi lo lo lo lo hi
+* input shorted, code 16, the DAC alternating every cycle so that it cancels over an even count
+vq vq 0 pulse(0 {vdd} 2.05u 1n 1n 199n 400n)
+vqb vqb 0 pulse({vdd} 0 2.05u 1n 1n 199n 400n)
+rq vq q 100
+rqb vqb qb 100
+xda q qb p1d p1db p2d p2db vrefp vrefn vcm dina dinb daa1 daa2 daa3 daa4 vdd 0 dac
+xdb q qb p1d p1db p2d p2db vrefp vrefn vcmn dinc dind dab1 dab2 dab3 dab4 vdd 0 dac
+xpos vcm vcm y1pa y1na y2hp y2hn vcm vrefn ib1 dina dinb daa1 daa2 hi lo lo lo lo hi
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
-xneg vcmn vcmn y1pb y1nb y2hn y2hp vcmn vrefn ibn da2p da2n hi lo lo lo lo hi
+xneg vcmn vcmn y1pb y1nb y2hn y2hp vcmn vrefn ibn dinc dind dab1 dab2 hi lo lo lo lo hi
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 
-.subckt s2load y p1d p1db vdd vss
-xtn y p1d a vss sg13_lv_nmos w=1u l=0.13u
-xtp y p1db a vdd sg13_lv_pmos w=2u l=0.13u
-xcs t a cap_cmim w=12.85u l=12.85u
-cb a vss 25f
-ct t vss 10f
-.ends
-xlap y1pa p1d p1db vdd 0 s2load
-xlan y1na p1d p1db vdd 0 s2load
-xlbp y1pb p1d p1db vdd 0 s2load
-xlbn y1nb p1d p1db vdd 0 s2load
+* each copy drives the second integrator's sampling network
+xla y1pa y1na vcm vrefn daa3 daa4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
+xlb y1pb y1nb vcmn vrefn dab3 dab4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
 .tran 2n 16.3u uic
 .save v(p1) v(y2hp) v(y2hn) v(y1pa) v(y1na) v(y1pb) v(y1nb)

@@ -2,30 +2,16 @@
 .include $ROOT/netlists/int1.sp
 .include $ROOT/netlists/int2.sp
 .include $ROOT/netlists/modulator.sp
+.include $ROOT/benches/tone_circuit.inc
 
-.param ramp=2u t_clock=2.5u amplitude={0.6 * 10 ** (-2 / 20) / 2} tone=4882.8125
-
-* the supply is regulated on the chip, so it is fed without a series resistance
-vsup vdd 0 pwl(0 0 {ramp} {vdd})
+* references through their source resistance
 vrp vrp 0 pwl(0 0 {ramp} {vrefp})
 rrp vrp vrefp 10
 vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
 
-vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)
-rck ck clk 50
-
-* common mode ramps with the supply, the tone starts with the clock
-vcmin cmin 0 pwl(0 0 {ramp} 0.6)
-vip vip cmin sin(0 {amplitude} {tone} {t_clock})
-vin vin cmin sin(0 {-amplitude} {tone} {t_clock})
-rip vip vinp 100
-rin vin vinn 100
-
-* trim at 5'b10000 and no short, from logic levels
-vlo lo 0 0
-vhi hi 0 {vdd}
-xmod vinp vinn clk vrefp vrefn lo lo lo lo hi lo q qb p2 vdd 0 modulator
+* chgtol checked against the default on the bits and y1 at every corner
+.options chgtol=1e-13
 
 * 64 start cycles and 512 more
 .tran 2n {t_clock + 577 * 200n}
@@ -33,6 +19,8 @@ xmod vinp vinn clk vrefp vrefn lo lo lo lo hi lo q qb p2 vdd 0 modulator
 
 .control
 run
+* the trace on the print step, which is all that the bit sampling needs
+linearize v(p2) v(q)
 wrdata tone_trace v(p2) v(q)
 .endc
 .end

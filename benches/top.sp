@@ -3,46 +3,21 @@
 .include $ROOT/netlists/int2.sp
 .include $ROOT/netlists/modulator.sp
 
-.param ramp=2u t_clock=2.5u t_reset=3u t_start=3.4u wake=128
-.param t_done={t_start + (wake + 5 * (16 + 32)) * 200n}
-
-* supply and references ramp together, the references through their source resistance
-vsup vdd 0 pwl(0 0 {ramp} {vdd})
-vrp vrp 0 pwl(0 0 {ramp} {vrefp})
-rrp vrp vrefp 10
-vrn vrn 0 pwl(0 0 {ramp} {vrefn})
-rrn vrn vrefn 10
-
-* 5 MHz clock, 1 ns edges
-vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)
-rck ck clk 50
-
-* -6 dBFS dc: +0.3 V differential about 0.6 V, ideal density 0.70
-vip vip 0 pwl(0 0 {ramp} 0.75)
-vin vin 0 pwl(0 0 {ramp} 0.45)
-rip vip vinp 100
-rin vin vinn 100
-
-xmod vinp vinn clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 short q qb p2 vdd 0 modulator
-
-* calibration logic in Icarus, clocked on the rise of p2
-vrst rst 0 pwl(0 0 {t_reset} 0 {t_reset+1n} 1)
-vstart start 0 pwl(0 0 {t_start} 0 {t_start+1n} 1)
-aadc [p2 rst start q] [dclk drst dstart dbit] to_logic
-.model to_logic adc_bridge in_low=0.54 in_high=0.54
-acal [dclk drst dstart dbit] [ddone dshort dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] calibration
+.include $ROOT/benches/top_circuit.inc
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/offset_cal_cosim"]
-aout [ddone dshort dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] [done short trim4 trim3 trim2 trim1 trim0] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-cdone done 0 5f
 
 .tran 2n {t_done + 53u}
 .save v(p2) v(q) v(done) v(short) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vsup) i(vrp) i(vrn)
 + v(vrefp) v(vrefn)
 
 .control
+* ngspice forces trtol to 1 once a deck holds XSPICE devices, which doubled the
+* time points of this bench. We set it back to the default of 7, checked on the
+* bits and y1 against the forced value. With chgtol=1e-13 as well the run stopped
+* with a timestep too small, so chgtol stays at its default here.
+set xtrtol=7
 run
-wrdata top_trace v(p2) v(q) v(done) v(short) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
 * power from the supply and both references while converting
 meas tran t_done when v(done)=0.6 rise=1
 let t_from = t_done + 1u
@@ -59,5 +34,9 @@ let refs_uw = (refp_uw + refn_uw) * 1e6
 echo "supply_uw = $&supply_uw"
 echo "refs_uw = $&refs_uw"
 echo "power_uw = $&power_uw"
+
+* the trace on the print step, which is all that the bit sampling needs
+linearize v(p2) v(q) v(done) v(short) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata top_trace v(p2) v(q) v(done) v(short) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

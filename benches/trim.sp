@@ -1,5 +1,6 @@
 * Trim span through the first integrator, referred to the modulator input
 .include $ROOT/netlists/int1.sp
+.include $ROOT/benches/int2_load.sp
 
 .param vknown=0.01
 
@@ -24,43 +25,41 @@ vkn kn 0 pwl(0 0 1u {0.6-vknown/2})
 rkp kp vkp 100
 rkn kn vkn 100
 
-* DAC plates and y2 held at vcm
-rdp vcm da1p 1k
-rdn vcm da1n 1k
+* The DAC alternates every cycle, so it cancels over an even number of cycles.
+vq vq 0 pulse(0 {vdd} 2.05u 1n 1n 199n 400n)
+vqb vqb 0 pulse({vdd} 0 2.05u 1n 1n 199n 400n)
+rq vq q 100
+rqb vqb qb 100
+
+* y2 held at vcm
 ry2p vcm y2p 1k
 ry2n vcm y2n 1k
 
 * codes 0 and 31 with the input shorted, code 16 with the known input both ways round
-xc0 vcm vcm y1pa y1na y2p y2n vcm vrefn ib1 da1p da1n hi lo lo lo lo lo
+xda q qb p1d p1db p2d p2db vrefp vrefn vcm dina dinb daa1 daa2 daa3 daa4 vdd 0 dac
+xc0 vcm vcm y1pa y1na y2p y2n vcm vrefn ib1 dina dinb daa1 daa2 hi lo lo lo lo lo
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 xb31 vrefp vrefn vcm31 ib31 ib31b vdd 0 bias
 xib31 ib31b ib31b vdd vdd sg13_lv_pmos w=4u l=1u
-xc31 vcm31 vcm31 y1pb y1nb y2p y2n vcm31 vrefn ib31 da1p da1n hi hi hi hi hi hi
+xdb q qb p1d p1db p2d p2db vrefp vrefn vcm31 dinc dind dab1 dab2 dab3 dab4 vdd 0 dac
+xc31 vcm31 vcm31 y1pb y1nb y2p y2n vcm31 vrefn ib31 dinc dind dab1 dab2 hi hi hi hi hi hi
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 xbp vrefp vrefn vcmp ibp ibpb vdd 0 bias
 xibp ibpb ibpb vdd vdd sg13_lv_pmos w=4u l=1u
-xpos vkp vkn y1pc y1nc y2p y2n vcmp vrefn ibp da1p da1n lo lo lo lo lo hi
+xdc q qb p1d p1db p2d p2db vrefp vrefn vcmp dine dinf dac1 dac2 dac3 dac4 vdd 0 dac
+xpos vkp vkn y1pc y1nc y2p y2n vcmp vrefn ibp dine dinf dac1 dac2 lo lo lo lo lo hi
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 xbn vrefp vrefn vcmn ibn ibnb vdd 0 bias
 xibn ibnb ibnb vdd vdd sg13_lv_pmos w=4u l=1u
-xneg vkn vkp y1pd y1nd y2p y2n vcmn vrefn ibn da1p da1n lo lo lo lo lo hi
+xdd q qb p1d p1db p2d p2db vrefp vrefn vcmn ding dinh dad1 dad2 dad3 dad4 vdd 0 dac
+xneg vkn vkp y1pd y1nd y2p y2n vcmn vrefn ibn ding dinh dad1 dad2 lo lo lo lo lo hi
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 
-.subckt s2load y p1d p1db vdd vss
-xtn y p1d a vss sg13_lv_nmos w=1u l=0.13u
-xtp y p1db a vdd sg13_lv_pmos w=2u l=0.13u
-xcs t a cap_cmim w=12.85u l=12.85u
-cb a vss 25f
-ct t vss 10f
-.ends
-xlap y1pa p1d p1db vdd 0 s2load
-xlan y1na p1d p1db vdd 0 s2load
-xlbp y1pb p1d p1db vdd 0 s2load
-xlbn y1nb p1d p1db vdd 0 s2load
-xlcp y1pc p1d p1db vdd 0 s2load
-xlcn y1nc p1d p1db vdd 0 s2load
-xldp y1pd p1d p1db vdd 0 s2load
-xldn y1nd p1d p1db vdd 0 s2load
+* each copy drives the second integrator's sampling network
+xla y1pa y1na vcm vrefn daa3 daa4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
+xlb y1pb y1nb vcm31 vrefn dab3 dab4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
+xlc y1pc y1nc vcmp vrefn dac3 dac4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
+xld y1pd y1nd vcmn vrefn dad3 dad4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
 .tran 2n 12.3u uic
 .save v(p1) v(vkp) v(vkn) v(y1pa) v(y1na) v(y1pb) v(y1nb) v(y1pc) v(y1nc) v(y1pd) v(y1nd)

@@ -47,8 +47,8 @@ xp p c vdd vss clockgen_inv wn=4u wp=8u ng=2
 * drives 150 fF
 xpb pb b vdd vss clockgen_inv wn=2u wp=4u
 
-* The 2 to 3.5 ns lag of the delayed phase comes from rppd and MIM, so it
-* spreads less over the corners than a chain of starved inverters would.
+* The lag of the delayed phase, down to 1.7 ns at fast_hot, comes from rppd and
+* MIM, so it spreads less over the corners than a chain of starved inverters would.
 xd r0 b vdd vss clockgen_inv wn=0.5u wp=1u
 * 12 kohm
 xr r0 r vss rppd w=0.5u l=24u

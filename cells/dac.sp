@@ -1,5 +1,5 @@
 * One-bit DAC reference switches with decision latch and gating
-.subckt dac q qb p1d p1db p2d p2db vrefp vrefn vcm da1p da1n da2p da2n vdd vss
+.subckt dac q qb p1d p1db p2d p2db vrefp vrefn vcm dinp dinn da1p da1n da2p da2n vdd vss
 
 * decision latch
 * The comparator moves q and qb in the p2d tail, so the switches act on the
@@ -26,18 +26,25 @@ xgpp gpp p2d d vdd vss dac_nand2
 xgnn gnn p2db db vdd vss dac_nor2
 xgpn gpn p2d db vdd vss dac_nand2
 
-* Cdac1 plates, 3.0 pF each
-* reference switches, Cdac1 to 0.1 % in 30 ns at slow_cold
-xn1p da1p gnp vrefn vss sg13_lv_nmos w=3u l=0.13u
-xp1p da1p gpp vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xn1n da1n gnn vrefn vss sg13_lv_nmos w=3u l=0.13u
-xp1n da1n gpn vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* Cin1 input plates, 2.4 pF each
+* reference switches only, the input and vcm switches of these plates are in sc1
+* sized to settle 2.4 pF to 0.1 % in 30 ns at slow_cold
+xn0p dinp gnp vrefn vss sg13_lv_nmos w=3u l=0.13u
+xp0p dinp gpp vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xn0n dinn gnn vrefn vss sg13_lv_nmos w=3u l=0.13u
+xp0n dinn gpn vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=2
+
+* Cdac1 plates, 0.6 pF each
+xn1p da1p gnp vrefn vss sg13_lv_nmos w=1u l=0.13u
+xp1p da1p gpp vrefp vdd sg13_lv_pmos w=2u l=0.13u
+xn1n da1n gnn vrefn vss sg13_lv_nmos w=1u l=0.13u
+xp1n da1n gpn vrefp vdd sg13_lv_pmos w=2u l=0.13u
 * Both halves of the vcm TG are near threshold at mid-rail at 1.08 V and 0 C,
 * so it is wide enough to settle to 0.1 % in about 50 ns there.
-xc1p da1p p1d vcm vss sg13_lv_nmos w=12u l=0.13u ng=4
-xd1p da1p p1db vcm vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xc1n da1n p1d vcm vss sg13_lv_nmos w=12u l=0.13u ng=4
-xd1n da1n p1db vcm vdd sg13_lv_pmos w=24u l=0.13u ng=6
+xc1p da1p p1d vcm vss sg13_lv_nmos w=3u l=0.13u
+xd1p da1p p1db vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xc1n da1n p1d vcm vss sg13_lv_nmos w=3u l=0.13u
+xd1n da1n p1db vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * Cdac2 plates, 0.125 pF each
 * minimum useful size, time constant below 2 ns
@@ -51,6 +58,8 @@ xc2n da2n p1d vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xd2n da2n p1db vcm vdd sg13_lv_pmos w=1u l=0.13u
 
 * plate wires to the capacitor arrays (estimate)
+cw0p dinp vss 20f
+cw0n dinn vss 20f
 cw1p da1p vss 20f
 cw1n da1n vss 20f
 cw2p da2p vss 10f

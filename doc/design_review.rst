@@ -118,3 +118,93 @@ Second review
      - The resonator bench holds y2 at +/-0.3 V and requires y1 to ramp by -g y2 each cycle, within 30 % of
        Cg/Ci1.
      - resonator bench (g_ratio, row resonator_sign)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design and its own benches were run, and its first OTA's noise was split
+device by device. The plan was then changed (Cin1 shared with the DAC, bias bounds, stability in both phases, CI
+time), and the changed plan was read once more against the specification. The rows keep the review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The first OTA's noise was 12.7 uVrms in band at its input and 5.3e-10 V^2 sampled at tt, which puts the
+       SNDR estimate at 77.3 dB (76.6 dB at fast_hot).
+     - Blocks the SNDR row
+     - Cin1 doubles as the DAC capacitor (noise gain 2.25 to 1.25) and the first OTA was redesigned for noise.
+     - Rows ota1_noise_inband and ota1_noise_sampled at every corner (ota1_noise bench), the budget table in the
+       README; the model's SNDR row is not built yet
+   * - 12
+     - The OTA benches used an ideal 5 uA, while the bias cell gave 3.55 uA at slow_cold, where the UGBW was then
+       26.7 MHz.
+     - Breaks ota1_ugbw at slow_cold
+     - Every OTA bench is fed by the bias cell, and the bias is held between 4.4 and 6.1 uA.
+     - ota1_ac, ota1_loop, ota1_noise, ota2_ac and ota2_loop instantiate the bias cell; row bias_current
+   * - 13
+     - The phase margin was measured in p2 only. In p1 the feedback factor is about 0.93 and the margin was 41.7
+       deg at fast_hot.
+     - Breaks ota1_phase_margin at fast_hot
+     - Both loop benches measure both phases at codes 0, 16 and 31 and print the worst.
+     - ota1_loop and ota2_loop (rows ota1_phase_margin, ota2_phase_margin and the common-mode rows)
+   * - 14
+     - The tone bench's sine fit over a fifth of a period absorbed a second harmonic at -48 dBc and does not check
+       the amplitude.
+     - Hides distortion and gain errors
+     - A row on the fitted amplitude, and a recorded full-period record with an FFT and its harmonics.
+     - Row tone_amplitude; ``make tone-record`` (recorded in the README)
+   * - 15
+     - The class AB pull-downs sat 7 mV above vdsat at slow_cold, because their cascode gate came from a weak
+       diode.
+     - Risks the gain and the output common mode
+     - The cascode gate comes from a replica stack.
+     - ota1_ac prints the headroom at every corner; the mismatch run (int1_offset)
+   * - 16
+     - The function row passed with the co-simulated search ending at code 00001, so it cannot show that the
+       calibration works.
+     - Hides a calibration fault on transistors
+     - None on transistors within CI's time; the model's calibration row judges the code.
+     - The model's cal bench, not built yet (signoff/pending)
+   * - 17
+     - The next stage's load left the Cs2 top plate floating, so y1 saw about 10 fF instead of 0.25 pF.
+     - Minor
+     - The second integrator's real sampling network (sc2 with its switches) loads y1 from one shared include.
+     - benches/int2_load.sp in int1_step, int1_plate, int1_offset, trim and resonator
+   * - 18
+     - With the first cut's OTA the shared capacitor alone gives about 79.4 dB at fast_hot, and the budget had left
+       out its own distortion term.
+     - Breaks the SNDR row at fast_hot
+     - Both OTA terms are budgeted at 70 C with the distortion term in the total, and the OTA is sized for them.
+     - Noise rows at fast_hot, the README's budget sum; the model's SNDR row is not built yet
+   * - 19
+     - The co-simulated top bench cost 1.5 times the tone bench per cycle, which with 650 cycles is beyond CI's
+       45 minutes.
+     - Breaks CI's time
+     - The co-simulation's cost was measured and cut, the top bench uses short waits (about 500 cycles), and the
+       128-cycle wake-up has its own plain bench.
+     - CI's wall time printed by ``.ci/run``; the design notes give the measurement
+   * - 20
+     - A bias ratio of 1.5 allows 3.33 uA at slow_cold, about 24.9 MHz of UGBW.
+     - Risks ota1_ugbw at slow_cold
+     - Bounds instead of a ratio: at least 4.4 uA at slow_cold and at most 6.1 uA at fast_hot.
+     - Row bias_current on the bias_start bench; ota1_ac
+   * - 21
+     - With the shared capacitor a reference with source resistance R droops with x^2 and adds a third harmonic of
+       about R x 1.5e-6 at -2 dBFS.
+     - Risks the SNDR row on the chip
+     - At most 20 ohm of reference source resistance, to go in the datasheet and the model.
+     - ``make tone-record`` feeds the references through 20 ohm with 1 nF at the pins (recorded in the README);
+       the model and datasheet are not built yet
+   * - 22
+     - Each p1 the Cin1 plate now moves from a reference to an input near 0.6 V, where both halves of the input
+       switch are weakest at slow_cold.
+     - Risks linearity at slow_cold
+     - The input switches were doubled, and a bench measures what is left when p1 opens.
+     - Row int1_plate_settling (int1_plate bench)

@@ -30,11 +30,11 @@ xb2n_4 t4 tb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * the OTAs' input common mode is the negative reference
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clockgen
 xbias vrefp vrefn vcm ib1 ib2 vdd vss bias
-xint1 vinp vinn y1p y1n y2p y2n vcm vrefn ib1 da1p da1n sh t0 t1 t2 t3 t4
+xint1 vinp vinn y1p y1n y2p y2n vcm vrefn ib1 din1p din1n da1p da1n sh t0 t1 t2 t3 t4
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int1
 xint2 y1p y1n y2p y2n vcm vrefn ib2 da2p da2n p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int2
 xcmp y2p y2n p2 q qb vdd vss comparator
-xdac q qb p1d p1db p2d p2db vrefp vrefn vcm da1p da1n da2p da2n vdd vss dac
+xdac q qb p1d p1db p2d p2db vrefp vrefn vcm din1p din1n da1p da1n da2p da2n vdd vss dac
 
 * wire load estimates of the long runs
 cw_vcm vcm vss 100f

@@ -1,10 +1,12 @@
 // Co-simulation shell: one input and one output vector, as ngspice's d_cosim wants them.
 `timescale 1ns / 1ps
 
+// The transistor run proves the sequence, not the code, so its windows and waits are short. The product's
+// 128-cycle wake-up wait is shown on its own by the wake-up bench.
 module offset_cal_cosim #(
     parameter int WINDOW = 32,
-    parameter int SETTLE = 16,
-    parameter int WAKE   = 128
+    parameter int SETTLE = 8,
+    parameter int WAKE   = 32
 ) (
     input  logic [3:0] pins_in,   // {clk, rst_n, start, comp_bit}
     output logic [6:0] pins_out   // {done, short, trim[4:0]}

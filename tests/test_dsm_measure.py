@@ -196,3 +196,112 @@ def test_calibration_events_follow_short_and_trim():
              "t2": (time, np.zeros_like(time)), "t1": (time, step(7)), "t0": (time, np.zeros_like(time))}
     events = measure.calibration_events(trace, [1.2, 3.2, 4.2, 5.2, 8.2], 0.6)
     assert [(short, code) for _, short, code in events] == [(0, 0b10000), (1, 0b10000), (1, 0b01000), (0, 0b01010)]
+
+
+# tone amplitude
+
+def test_sinc3_gain_matches_the_filter_itself():
+    length, frequency = 100, 4882.8125 / 5e6
+    box = np.ones(length) / length
+    impulse = np.convolve(np.convolve(box, box), box)
+    response = abs(np.sum(impulse * np.exp(-2j * math.pi * frequency * np.arange(impulse.size))))
+    assert measure.sinc3_gain(frequency, length) == pytest.approx(response, rel=1e-9)
+    assert measure.sinc3_gain(0, length) == 1.0
+    assert measure.sinc3_gain(1 / length, length) == pytest.approx(0, abs=1e-12)
+
+
+def test_amplitude_ratio_of_ideal_bits_and_of_half_the_input(tmp_path, capsys):
+    tone = 4882.8125 / 5e6
+    ratios = []
+    for amplitude in (10 ** (-2 / 20), 10 ** (-2 / 20) / 2):
+        bits = ideal_loop(amplitude * np.sin(2 * math.pi * tone * np.arange(600)))
+        time, clock, data = clock_and_bits(bits)
+        write_trace(tmp_path / "trace", time, clock, data)
+        assert measure.main(["tone", "--folder", str(tmp_path), "--trace", "trace", "--threshold", "0.6",
+                             "--skip", "63", "--cycles", "512", "--tone", str(tone)]) == 0
+        ratios.append(float(capsys.readouterr().out.split("amplitude_ratio = ")[1].split()[0]))
+    assert ratios[0] == pytest.approx(1, abs=0.02)
+    assert ratios[1] == pytest.approx(0.5, abs=0.01)
+
+
+# whole-period spectrum
+
+def synthetic_record(periods=2, second=-60.0, third=-70.0, noise=1e-6):
+    tone = 1 / 1024
+    n = np.arange(periods * 1024 + 37)
+    generator = np.random.default_rng(7)
+    return (0.5 * np.sin(2 * math.pi * tone * n + 0.3)
+            + 0.5 * 10 ** (second / 20) * np.sin(4 * math.pi * tone * n)
+            + 0.5 * 10 ** (third / 20) * np.sin(6 * math.pi * tone * n + 1.0)
+            + noise * generator.standard_normal(n.size)), tone
+
+
+def test_spectrum_finds_each_harmonic_in_its_place():
+    samples, tone = synthetic_record()
+    sndr, hd2, hd3, periods = measure.whole_period_spectrum(samples, tone, 0.005, 1)
+    assert periods == 2
+    assert hd2 == pytest.approx(-60, abs=0.1)
+    assert hd3 == pytest.approx(-70, abs=0.1)
+    samples, tone = synthetic_record(second=-70.0, third=-60.0)
+    _, hd2, hd3, _ = measure.whole_period_spectrum(samples, tone, 0.005, 1)
+    assert hd2 == pytest.approx(-70, abs=0.1) and hd3 == pytest.approx(-60, abs=0.1)
+    # the harmonics dominate the band's error: about 59.6 dB
+    assert sndr == pytest.approx(-10 * math.log10(1e-6 + 1e-7), abs=0.2)
+
+
+def test_spectrum_corrects_the_filter_droop():
+    tone = 1 / 1024
+    samples, _ = synthetic_record(noise=0.0)
+    _, plain, _, _ = measure.whole_period_spectrum(samples, tone, 0.005, 1)
+    _, corrected, _, _ = measure.whole_period_spectrum(samples, tone, 0.005, 100)
+    droop = measure.sinc3_gain(2 * tone, 100) / measure.sinc3_gain(tone, 100)
+    assert corrected - plain == pytest.approx(-20 * math.log10(droop), abs=1e-6)
+    assert corrected > plain
+
+
+def test_spectrum_refuses_short_or_broken_records():
+    samples, tone = synthetic_record()
+    with pytest.raises(measure.MeasureError):
+        measure.whole_period_spectrum(samples[:1000], tone, 0.005, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_period_spectrum(samples, 1 / 1000.5, 0.005, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_period_spectrum(samples, tone, 0.001, 1)
+
+
+# solver settings compared
+
+def solver_trace(path, bits, y1, period=200e-9, steps=40):
+    time, clock, data = clock_and_bits(bits, period, steps)
+    y1p = 0.6 + np.repeat(np.asarray(y1, float), steps) / 2
+    y1n = 0.6 - np.repeat(np.asarray(y1, float), steps) / 2
+    write_trace(path, time, clock, data, y1p, y1n)
+
+
+def test_solver_comparison_counts_bits_and_y1(tmp_path, capsys):
+    bits = ideal_loop(0.3 * np.ones(30))
+    y1 = np.linspace(-0.1, 0.1, 30)
+    solver_trace(tmp_path / "base", bits, y1)
+    changed_bits = bits.copy()
+    changed_bits[11] ^= 1
+    changed_y1 = y1.copy()
+    changed_y1[20] += 3e-6
+    solver_trace(tmp_path / "fast", changed_bits, changed_y1)
+    arguments = ["solver", "--folder", str(tmp_path), "--trace", "base", "--other", "fast",
+                 "--names", "clock,bit,y1p,y1n", "--threshold", "0.6"]
+    assert measure.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "solver_bits_differing = 1" in out
+    assert float(out.split("solver_y1_difference_uv = ")[1]) == pytest.approx(3, abs=0.01)
+    solver_trace(tmp_path / "fast", bits, y1)
+    assert measure.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "solver_bits_differing = 0" in out and "solver_y1_difference_uv = 0.000" in out
+
+
+def test_solver_comparison_fails_without_its_second_run(tmp_path):
+    solver_trace(tmp_path / "base", [1, 0, 1, 1], [0, 0.1, 0.2, 0.1])
+    assert measure.main(["solver", "--folder", str(tmp_path), "--trace", "base", "--other", "missing",
+                         "--names", "clock,bit,y1p,y1n", "--threshold", "0.6"]) == 1
+    assert measure.main(["solver", "--folder", str(tmp_path), "--trace", "base",
+                         "--names", "clock,bit,y1p,y1n", "--threshold", "0.6"]) == 1

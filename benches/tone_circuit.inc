@@ -1,0 +1,22 @@
+* Whole modulator converting a -2 dBFS tone at 4.8828125 kHz, trim held at mid code, references left to the deck
+
+.param ramp=2u t_clock=2.5u amplitude={0.6 * 10 ** (-2 / 20) / 2} tone=4882.8125
+
+* the supply is regulated on the chip, so it is fed without a series resistance
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+
+vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)
+rck ck clk 50
+
+* common mode ramps with the supply, the tone starts with the clock
+vcmin cmin 0 pwl(0 0 {ramp} 0.6)
+vip vip cmin sin(0 {amplitude} {tone} {t_clock})
+vin vin cmin sin(0 {-amplitude} {tone} {t_clock})
+rip vip vinp 100
+rin vin vinn 100
+
+* trim at 5'b10000 and no short, from logic levels
+vlo lo 0 0
+vhi hi 0 {vdd}
+xmod vinp vinn clk vrefp vrefn lo lo lo lo hi lo q qb p2 vdd 0 modulator
+

@@ -1,0 +1,23 @@
+* Whole modulator: a full period of the -2 dBFS tone after the sinc3, trim held at mid code
+.include $ROOT/netlists/int1.sp
+.include $ROOT/netlists/int2.sp
+.include $ROOT/netlists/modulator.sp
+.include $ROOT/benches/tone_circuit.inc
+
+* references through their source resistance
+vrp vrp 0 pwl(0 0 {ramp} {vrefp})
+rrp vrp vrefp 10
+vrn vrn 0 pwl(0 0 {ramp} {vrefn})
+rrn vrn vrefn 10
+
+* 64 start cycles, 297 to fill the sinc3 and one period of 1024 filtered samples
+.options chgtol=1e-13
+.tran 2n {t_clock + 1390 * 200n}
+.save v(p2) v(q)
+
+.control
+run
+linearize v(p2) v(q)
+wrdata period_trace v(p2) v(q)
+.endc
+.end

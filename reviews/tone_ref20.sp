@@ -1,0 +1,25 @@
+* Whole modulator: the full-period tone record with the references through 20 ohm and their decoupling
+.include $ROOT/netlists/int1.sp
+.include $ROOT/netlists/int2.sp
+.include $ROOT/netlists/modulator.sp
+.include $ROOT/benches/tone_circuit.inc
+
+* 20 ohm is the datasheet's largest reference source resistance, 1 nF its decoupling at the pins
+vrp vrp 0 pwl(0 0 {ramp} {vrefp})
+rrp vrp vrefp 20
+cdp vrefp 0 1n
+vrn vrn 0 pwl(0 0 {ramp} {vrefn})
+rrn vrn vrefn 20
+cdn vrefn 0 1n
+
+* 64 start cycles, 297 to fill the sinc3 and one period of 1024 filtered samples
+.options chgtol=1e-13
+.tran 2n {t_clock + 1390 * 200n}
+.save v(p2) v(q)
+
+.control
+run
+linearize v(p2) v(q)
+wrdata period_trace v(p2) v(q)
+.endc
+.end
