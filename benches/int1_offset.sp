@@ -17,11 +17,24 @@ xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clockgen
 xbias vrefp vrefn vcm ib1 ib2 vdd 0 bias
 xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=1u
 
+* One integrator steps through the codes, because every copy of it would draw its own
+* mismatch. Code 16 for six cycles, then 17, 18, 20, 24, 0 and 31 for two cycles each,
+* each change in the middle of p1.
+vt0 st0 0 pwl(0 0 3.25u 0 3.251u {vdd} 3.65u {vdd} 3.651u 0 5.25u 0 5.251u {vdd})
+vt1 st1 0 pwl(0 0 3.65u 0 3.651u {vdd} 4.05u {vdd} 4.051u 0 5.25u 0 5.251u {vdd})
+vt2 st2 0 pwl(0 0 4.05u 0 4.051u {vdd} 4.45u {vdd} 4.451u 0 5.25u 0 5.251u {vdd})
+vt3 st3 0 pwl(0 0 4.45u 0 4.451u {vdd} 4.85u {vdd} 4.851u 0 5.25u 0 5.251u {vdd})
+vt4 st4 0 pwl(0 0 1u {vdd} 4.85u {vdd} 4.851u 0 5.25u 0 5.251u {vdd})
+rt0 st0 t0 100
+rt1 st1 t1 100
+rt2 st2 t2 100
+rt3 st3 t3 100
+rt4 st4 t4 100
+
 * Input shorted and the DAC idle, so y1 moves by the offset alone. The plates
 * and y2 are held at vcm through 1 kohm.
-.subckt idle_int1 y1p y1n vcm ib t0 t1 t2 t3 t4 hi p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
-xint vcm vcm y1p y1n y2p y2n vcm vrefn ib dinp dinn da1p da1n hi t0 t1 t2 t3 t4
-+ p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int1
+xint vcm vcm y1p y1n y2p y2n vcm vrefn ib1 dinp dinn da1p da1n hi t0 t1 t2 t3 t4
++ p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 rdinp dinp vcm 1k
 rdinn dinn vcm 1k
 rda1p da1p vcm 1k
@@ -30,27 +43,10 @@ ry2p y2p vcm 1k
 ry2n y2n vcm 1k
 rda2p da2p vcm 1k
 rda2n da2n vcm 1k
-xload y1p y1n vcm vrefn da2p da2n p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int2_load
-.ends idle_int1
+xload y1p y1n vcm vrefn da2p da2n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
-* codes 0, 16, 31 and 16 with each lower bit added, each with its own bias cell
-.subckt biased_int1 t0 t1 t2 t3 t4 hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd vss
-xb vrefp vrefn vcm ib ib2 vdd vss bias
-xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=1u
-xi y1p y1n vcm ib t0 t1 t2 t3 t4 hi p1 p1b p1d p1db p2 p2b p2d p2db vdd vss idle_int1
-.ends biased_int1
-xc0 lo lo lo lo lo hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd 0 biased_int1
-xc16 lo lo lo lo hi hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd 0 biased_int1
-xc17 hi lo lo lo hi hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd 0 biased_int1
-xc18 lo hi lo lo hi hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd 0 biased_int1
-xc20 lo lo hi lo hi hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd 0 biased_int1
-xc24 lo lo lo hi hi hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd 0 biased_int1
-xc31 hi hi hi hi hi hi p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vdd 0 biased_int1
-
-.tran 1n 4.0u uic
-.save v(p2) v(xc0.xi.xint.s1p) v(xc0.xi.xint.s1m) v(xc16.xi.xint.s1p) v(xc16.xi.xint.s1m) v(xc17.xi.xint.s1p) v(xc17.xi.xint.s1m)
-+ v(xc18.xi.xint.s1p) v(xc18.xi.xint.s1m) v(xc20.xi.xint.s1p) v(xc20.xi.xint.s1m) v(xc24.xi.xint.s1p) v(xc24.xi.xint.s1m)
-+ v(xc31.xi.xint.s1p) v(xc31.xi.xint.s1m)
+.tran 1n 5.62u uic
+.save v(p2) v(xint.s1p) v(xint.s1m)
 
 .control
 run
@@ -58,23 +54,15 @@ run
 * of vinp scaled by (Cin1 + Cdac1 + Cg) / Cin1, the offset's noise gain.
 * unit 603.2 fF, Cg 8.3 fF at tt
 let noise_gain = (5 * 603.2 + 8.3) / (4 * 603.2)
-let vh = 0.5 * vecmax(v(p2))
-meas tran t_end when v(p2)=vh fall=last
-let t_read = t_end - 1n
-let summing_0 = v(xc0.xi.xint.s1m) - v(xc0.xi.xint.s1p)
-meas tran at_0 find summing_0 at=$&t_read
-let summing_16 = v(xc16.xi.xint.s1m) - v(xc16.xi.xint.s1p)
-meas tran at_16 find summing_16 at=$&t_read
-let summing_17 = v(xc17.xi.xint.s1m) - v(xc17.xi.xint.s1p)
-meas tran at_17 find summing_17 at=$&t_read
-let summing_18 = v(xc18.xi.xint.s1m) - v(xc18.xi.xint.s1p)
-meas tran at_18 find summing_18 at=$&t_read
-let summing_20 = v(xc20.xi.xint.s1m) - v(xc20.xi.xint.s1p)
-meas tran at_20 find summing_20 at=$&t_read
-let summing_24 = v(xc24.xi.xint.s1m) - v(xc24.xi.xint.s1p)
-meas tran at_24 find summing_24 at=$&t_read
-let summing_31 = v(xc31.xi.xint.s1m) - v(xc31.xi.xint.s1p)
-meas tran at_31 find summing_31 at=$&t_read
+* read 2 ns before the clock edge that ends each code's last p2
+let summing = v(xint.s1m) - v(xint.s1p)
+meas tran at_16 find summing at=3.198u
+meas tran at_17 find summing at=3.598u
+meas tran at_18 find summing at=3.998u
+meas tran at_20 find summing at=4.398u
+meas tran at_24 find summing at=4.798u
+meas tran at_0 find summing at=5.198u
+meas tran at_31 find summing at=5.598u
 let offset_mv = 1e3 * noise_gain * at_16
 let step0_mv = 1e3 * noise_gain * (at_17 - at_16)
 let step1_mv = 1e3 * noise_gain * (at_18 - at_16)

@@ -173,9 +173,10 @@ idnc31p1 0 inc31p1 dc 0 ac 0
 vccc31p1 xcc31p1.cmg xcc31p1.cms dc 0 ac 0
 iccc31p1 0 xcc31p1.cmg dc 0 ac 0
 
-* A 1e12 Ohm shunt on every node helps the operating point converge with the bias cell, where
-* gmin and source stepping fail. It is far above every impedance in the measured band.
-.option rshunt=1e12
+* A 1e9 Ohm shunt on every node lets the operating point of the six extracted copies converge,
+* where gmin and source stepping and 1e12 Ohm fail. It is 300 times the first stage's output
+* resistance and far above every impedance near the loops' crossovers.
+.option rshunt=1e9
 
 .control
 set num_threads=1

@@ -29,28 +29,37 @@ Output common mode 22 mV high in transient (hand run, tt)
    The CMFB devices were three times their reference instead of four. With the right ratio the output sits at
    0.604 V.
 
-Noise above the plan's budget (ota1_noise, all corners), not fixed
-   The in-band noise at the OTA input is 12.7 uVrms at tt against 2.3, and the sampled wideband term 5.3e-10 V^2
-   against 1.0e-10, both estimates from .noise. Flicker noise dominates: the input pair gives 7.5 uV and the
-   cross-coupled NMOS loads 9.6 uV. A larger pair (320 by 2 um) cut the pair's share to 4.6 uV but raised the loads'
-   share, so the total grew. With Cc = 3 pF even kT/Cc alone is 2 to 3e-10 V^2, so the plan's budget for the
-   sampled term is below what this topology gives. Together the two terms bring the SNDR estimate to about 77 dB,
-   so the model's SNDR row stays open until the OTA is redesigned for noise.
+Noise above the plan's budget (ota1_noise, all corners), three attempts
+   The first cut gave 12.7 uVrms in band at the OTA input at tt against the plan's 2.3, and 5.3e-10 V^2 for the
+   sampled wideband term against 1.0e-10, both estimates from .noise. Flicker noise of the pair and of the
+   cross-coupled NMOS loads dominated the first, and kT/Cc with the nulling resistor's noise the second.
 
-A noise redesign of the first OTA, explored and not adopted yet (ota1_ac, ota1_loop, ota1_noise, all corners)
-   A wider, shorter input pair (480/1 um, gm/Id about 23), cross-coupled loads at low gm/Id (10/2.5 um), Cc of
-   4.5 pF and more output-stage current brought the in-band noise to 7.0 uVrms at tt (11.0 at fast_hot) and the
-   sampled term to 4.6e-10 V^2, with every row still met at the three corners. It drew 286 uA at tt and 348 uA at
-   fast_hot, and neither noise figure reached the budget. Most of the sampled term comes from the thermal noise of
-   the nulling resistor, which passes to the output above the loop bandwidth, and the pair's flicker falls only
-   with the square root of its area while its capacitance adds to the summing node. Meeting the budget will take
-   a change of architecture (chopping or correlated double sampling for flicker, compensation without a series
-   resistor) rather than sizing. It is left for the noise work on the first OTA.
+   Attempt 1 resized the first cut (pair 480/1 um, loads 10/2.5 um, Cc 4.5 pF) and reached 7.0 uVrms and 4.6e-10 at
+   tt. Attempt 2 is the OTA now in cells/ota1.sp: a 260/1 um pair at a gm/Id near 20, 8/3 um loads at a gm/Id near
+   8, a 1:2 class AB mirror, a replica-biased cascode gate, Rz of 3.1 kOhm and Cc of 3 pF with a 100 uA tail. It
+   gives 7.54, 7.17 and 10.04 uVrms in band and 2.62e-10, 2.04e-10 and 3.42e-10 V^2 sampled at tt, slow_cold and
+   fast_hot, so both rows stay open at fast_hot and the sampled row at every corner. At fast_hot the in-band sum is
+   made of pair flicker (6.60 uV), the class AB stage (5.38), load flicker (4.68) and the trim sources (2.23), and
+   the sampled term of the class AB stage (1.66e-10), the pair (0.92e-10), Rz (0.42e-10), the loads (0.31e-10) and
+   the trim (0.11e-10). Attempt 3 is recorded below.
+
+   The plan's budget itself was short. It took the noise gain of the first integrator as 2.26 without the input
+   pair's gate capacitance on the summing node. With Cp in the gain, the first cut gives 5.2e-10 V^2 at fast_hot
+   on the present capacitor network, where the plan assumed 3.2e-10. The bench now takes beta from the series
+   source's transfer with Cp added.
 
 Two sizing slips on the way (hand runs)
    Long, narrow loads lifted the first-stage nodes to about 0.5 V and pushed the output pull-down into triode, and
    single fingers of different widths in the output stage broke its 3:1 ratio through the narrow-width effect, so
    the output common mode sat at 0.42 V at slow_cold. Equal finger widths and a raised cascode gate mended both.
+
+Phase margin of 35 degrees in p1 on the extracted layout (ota1_loop, tt)
+   The schematic gave 52.5 degrees in p1 and 59.0 in p2 at code 16, the first extraction 35.2 and 45.6. Taking
+   the wiring capacitance off one group of nodes at a time in the extracted netlist showed where it went: the
+   class AB mirror and cascode nodes (gp, gn, mp, mn) gave back 13 degrees, the first-stage outputs 4, the
+   outputs under 1. Every net that left its row was routed to a Metal4 spine at the right edge of the cell, so
+   these nodes carried 76 to 117 fF of wire. They now take their spines over the rows near the middle of their
+   pins, which cuts gp to 15 fF, mp to 5 fF and xp to 110 fF, and gives 51.1 degrees in p1 and 56.3 in p2.
 
 Second OTA and comparator
 -------------------------
@@ -90,7 +99,7 @@ Clock delay near 10 ns at slow_cold (clock, slow_cold)
    The first RC delay of the delayed phases was 3.6 ns at tt. A smaller resistor brings the worst delay from the
    clock to 8.5 ns.
 
-Bias core starts without its start-up devices, but slowly (bias_start, tt)
+Constant-gm bias core of the first cut started without its start-up devices, but slowly (bias_start, tt)
    The weak-inversion loop gain of the core is 4, so it starts from a ramp on its own, but from the zero-current
    state it took 8.3 us to reach 2.5 uA. With the start-up devices it takes 2.3 ns, and the bench keeps the
    zero-state case so that they are exercised.
@@ -104,12 +113,26 @@ DAC polarity reversed at the integrators (int1_step, tt)
 Modulator
 ---------
 
-First integrator settles in 90 ns at slow_cold (int1_step, slow_cold), not fixed
+First integrator settled in 90 ns at slow_cold (int1_step, slow_cold)
    The first OTA was sized with an ideal 5 uA bias, and its hand step test settled in 70 ns at slow_cold. In the
-   integrator bench, with the real bias cell, clock generator, switches and DAC, it takes 90.3 ns at slow_cold
-   (62.9 ns at tt, 42.0 ns at fast_hot). The constant-gm reference gives 3.55 uA at slow_cold, so the OTA runs at
-   71 % of its design current there, and the trim span falls to 16.1 mV for the same reason. A bias that holds the
-   current over the corners, or an OTA sized for the low end of the bias, is the next step.
+   integrator bench, with the real bias cell, clock generator, switches and DAC, it took 90.3 ns at slow_cold
+   (62.9 ns at tt, 42.0 ns at fast_hot). The constant-gm reference gave 3.55 uA at slow_cold, so the OTA ran at
+   71 % of its design current there. The bias cell now takes its current as vrefn across an rppd resistor held by a
+   small amplifier, which gives 4.65, 5.14 and 5.72 uA at slow_cold, tt and fast_hot (bias_start), and the OTA
+   was sized for the low end. The bias_current row holds the cell between 4.4 and 6.1 uA.
+
+Trim span fell to 11.5 mV when Cin1 took the DAC's charge too (trim, tt)
+   Sharing Cin1 between the input and the DAC raised the capacitance on the input side of the integrator, so the
+   trim's shift at the OTA input is divided by a larger gain when it is referred to the modulator input. With the
+   first-cut OTA the span fell from 20.7 to 11.5 mV each side, and the mismatch bench agreed (11.8 mV). The
+   redesigned OTA has a trim unit of 0.68/2 um (0.43 uA at tt), which gives 19.8, 17.4 and 23.6 mV at tt,
+   slow_cold and fast_hot.
+
+Operating point of the OTA benches failed with the new bias cell (ota1_ac, slow_cold)
+   Gmin and source stepping both failed on the OTA with the bias amplifier's loop in the same netlist, so one
+   revision of the OTA work ran with an ideal 4.64 uA source at slow_cold. A 1e12 ohm shunt on every node
+   (.option rshunt) lets the operating point converge, and the benches that need an operating point now carry it.
+   It is far above every impedance in the measured band.
 
 Calibration restarted while start stayed high (top, short windows, tt)
    The first logic started a search whenever start was high in the idle state, so a level start ran the search
@@ -124,6 +147,15 @@ Timestep too small on the supply node (tone, tt)
 Benches
 -------
 
+Device probes in the extracted OTA (ota1_ac)
+   The ac bench read the class AB devices' drain and saturation voltages by instance name, which the extracted
+   netlist does not keep, so the bench failed on the layout. The probes moved to the ota1_headroom bench, which
+   runs on the schematic in its own configuration, and the ac bench reads only node voltages.
+
+Estimated wire and bottom-plate capacitors failed LVS (sc1, ota1)
+   Plain capacitors in the schematics of the drawn cells have no device in the layout. They were taken out of ota1
+   and sc1, and the extraction now supplies the wiring (2545 fF in ota1 and 1803 fF in sc1 in all).
+
 Common-mode loop of codes 0 and 16 read from the code-31 instance (ota1_loop)
    The first version of the loop bench took the CMFB gate voltage of all three codes from the code-31 instance, so
    the three common-mode margins printed the same value. Each code now reads its own instance.
@@ -132,6 +164,29 @@ Operating point fails with the whole first integrator (trim and int1_step, tt)
    ngspice could not find an operating point with the switched capacitors, the SC CMFB and the bias start-up in one
    netlist. The benches now ramp the supply and references from zero and start the transient with uic, as the
    top-level benches do, so no operating point is needed.
+
+Operating point of the loop bench failed on the extracted OTA (ota1_loop, tt)
+   With six extracted copies and their bias cells, gmin stepping, source stepping and the transient operating
+   point all failed under a 1e12 ohm shunt, while one copy, or the schematic, converged. A 1e9 ohm shunt on
+   every node lets all six converge. It is 300 times the first stage's output resistance and far above every
+   impedance near the crossovers.
+
+Mismatch bench compared different copies (int1_offset)
+   The first mismatch bench held seven integrators at seven trim codes and took the bit steps as differences
+   between them. Every copy draws its own mismatch, so a step would have carried the offset difference of two
+   copies. One integrator now steps through the codes, six cycles at 16 and two at each other code, which also
+   cuts the run to about a fifth.
+
+XSPICE forced trtol to 1 in the whole-modulator bench (top, tt)
+   ngspice sets trtol to 1 in any deck that holds an XSPICE device, here the d_cosim instance of the calibration
+   logic. Over 102 cycles the top circuit took 72,523 time points with the logic in and 20,580 with trtol set back
+   to 7 by set xtrtol=7, with Icarus and Verilator images alike. The top bench now sets xtrtol=7. Over 65 cycles at
+   tt the two settings gave the same bits and y1 within 0.98 uV (make xtrtol-check).
+
+Timestep too small with chgtol=1e-13 in the top bench (top, tt)
+   The tone bench runs with chgtol=1e-13, which over 30 cycles cut the Newton iterations by 36 % at tt with the
+   same bits at the three corners and y1 within 7.0 uV (make solver-check). The top bench stopped with "timestep
+   too small" at 11.9 us with the same option and xtrtol=7, so it keeps the default chgtol.
 
 A 0.2 ns print step made ngspice take 1,000 steps a cycle
    ngspice bounds its internal step by the print step. A 20-cycle whole-modulator run took 194 s with 0.2 ns and

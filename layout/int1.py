@@ -340,14 +340,30 @@ def put_rows(canvas, rows, x=0.0, right_end=None):
 class Router:
     """Metal2 stubs from pins to Metal3 tracks in each row's channels, Metal4 spines joining channels and capacitors."""
 
-    def __init__(self, canvas, rows, spine_nets, x0):
+    def __init__(self, canvas, rows, spine_nets, x0, local=()):
         self.canvas, self.rows = canvas, rows
         self.spines, edge = {}, x0
         for net in spine_nets:
-            self.spines[net] = snap(edge + canvas.width(net) / 2)
-            edge += canvas.width(net) + SPINE_GAP
+            if net not in local:
+                self.spines[net] = snap(edge + canvas.width(net) / 2)
+                edge += canvas.width(net) + SPINE_GAP
         self.end = edge - SPINE_GAP
-        self.reach = {net: [] for net in spine_nets}
+        self.spines.update(self.local_spines(local))
+        self.reach = {net: [] for net in self.spines}
+
+    def local_spines(self, nets):
+        """Spines over the rows, each near the middle of its pins, for nodes whose wire sets a pole."""
+        c, placed, edge = self.canvas, {}, -math.inf
+        centres = {}
+        for net in nets:
+            xs = [row.x + pin.x for row in self.rows for pin in row.pins if pin.net == net]
+            if xs:
+                centres[net] = sum(xs) / len(xs)
+        for net in sorted(centres, key=centres.get):
+            x = max(centres[net], edge + c.width(net) / 2)
+            placed[net] = snap(x)
+            edge = placed[net] + c.width(net) / 2 + SPINE_GAP
+        return placed
 
     def route(self):
         c = self.canvas
@@ -549,7 +565,11 @@ def draw_ota1(path, netlist):
     cap_nets = {n for d in dev.values() if d.model == "cap_cmim" for n in d.nets}
     spine_nets = spine_order(canvas, rows, cap_nets, ports)
     x0 = max(row.right for row in rows) + 3.0
-    router = Router(canvas, rows, spine_nets, x0)
+    # The class AB mirror and cascode nodes and the first-stage outputs take their spines over the
+    # rows. Through the spines at the right edge they carried 100 to 230 fF each, and the mirror
+    # poles cost the first integrator 17 degrees of margin in p1.
+    local = [net for net in ("gp", "gn", "mp", "mn", "sp", "sn", "xp", "xn") if net in spine_nets]
+    router = Router(canvas, rows, spine_nets, x0, local)
     router.route()
 
     # capacitor column right of the spines
