@@ -101,5 +101,33 @@ xdsw outpsw outnsw inpsw innsw xcsw.vbcm xcsw.cms vcmb dcloop sw=0.5
 
 * A 1e12 Ohm shunt on every node helps the operating point converge with the bias cell, where
 * gmin and source stepping fail. It is far above every impedance in the measured band.
+* Starting guesses for the operating point. At slow_cold gmin and source stepping fail on the
+* OTA with its bias cell without them; they are the converged values of one run, supply-relative
+* where a node follows the supply.
+.nodeset v(xba.a)=0.57 v(xba.b1)=0.45 v(xba.c0)=0.17 v(xba.c1)=0.18 v(xba.c2)=0.18 v(xba.da)=0.34
+.nodeset v(xba.g)=0.61 v(xba.nb)=0.43 v(xba.pd)=0.45 v(xba.r1)=0.22 v(xba.r2)=0.15 v(xba.r3)=0.07
+.nodeset v(xba.rc)=0.50 v(xba.st)={vdd-0.02} v(xba.t1)=0.75 v(xba.tail)={vdd-0.3} v(xba.x)=0.29
+.nodeset v(xbb.a)=0.57 v(xbb.b1)=0.45 v(xbb.c0)=0.17 v(xbb.c1)=0.18 v(xbb.c2)=0.18 v(xbb.da)=0.34
+.nodeset v(xbb.g)=0.61 v(xbb.nb)=0.43 v(xbb.pd)=0.45 v(xbb.r1)=0.22 v(xbb.r2)=0.15 v(xbb.r3)=0.07
+.nodeset v(xbb.rc)=0.50 v(xbb.st)={vdd-0.02} v(xbb.t1)=0.75 v(xbb.tail)={vdd-0.3} v(xbb.x)=0.29
+.nodeset v(xc0.cmg)=0.35 v(xc0.cms)=0.35 v(xc0.czn)=0.50 v(xc0.czp)=0.50 v(xc0.gn)={vdd-0.68} v(xc0.gp)={vdd-0.68}
+.nodeset v(xc0.mn)=0.35 v(xc0.mp)=0.35 v(xc0.rbn)=0.60 v(xc0.rbp)=0.60 v(xc0.rr)=0.35 v(xc0.rtn)=0.37
+.nodeset v(xc0.rtp)=0.37 v(xc0.sn)=0.37 v(xc0.sp)=0.37 v(xc0.tail)={vdd-0.36} v(xc0.vbc)=0.78 v(xc0.vbcm)=0.37
+.nodeset v(xc0.xn)=0.50 v(xc0.xp)=0.50
+.nodeset v(xc16.cmg)=0.35 v(xc16.cms)=0.35 v(xc16.czn)=0.50 v(xc16.czp)=0.50 v(xc16.gn)={vdd-0.68} v(xc16.gp)={vdd-0.68}
+.nodeset v(xc16.mn)=0.35 v(xc16.mp)=0.35 v(xc16.rbn)=0.60 v(xc16.rbp)=0.60 v(xc16.rr)=0.35 v(xc16.rtn)=0.37
+.nodeset v(xc16.rtp)=0.37 v(xc16.sn)=0.37 v(xc16.sp)=0.37 v(xc16.tail)={vdd-0.36} v(xc16.vbc)=0.78 v(xc16.vbcm)=0.37
+.nodeset v(xc16.xn)=0.50 v(xc16.xp)=0.50
+.nodeset v(xc31.cmg)=0.35 v(xc31.cms)=0.35 v(xc31.czn)=0.50 v(xc31.czp)=0.50 v(xc31.gn)={vdd-0.68} v(xc31.gp)={vdd-0.68}
+.nodeset v(xc31.mn)=0.35 v(xc31.mp)=0.35 v(xc31.rbn)=0.60 v(xc31.rbp)=0.60 v(xc31.rr)=0.35 v(xc31.rtn)=0.37
+.nodeset v(xc31.rtp)=0.37 v(xc31.sn)=0.37 v(xc31.sp)=0.37 v(xc31.tail)={vdd-0.36} v(xc31.vbc)=0.78 v(xc31.vbcm)=0.37
+.nodeset v(xc31.xn)=0.50 v(xc31.xp)=0.50
+.nodeset v(xcsw.cmg)=0.35 v(xcsw.cms)=0.35 v(xcsw.czn)=0.50 v(xcsw.czp)=0.50 v(xcsw.gn)={vdd-0.68} v(xcsw.gp)={vdd-0.68}
+.nodeset v(xcsw.mn)=0.35 v(xcsw.mp)=0.35 v(xcsw.rbn)=0.60 v(xcsw.rbp)=0.60 v(xcsw.rr)=0.35 v(xcsw.rtn)=0.37
+.nodeset v(xcsw.rtp)=0.37 v(xcsw.sn)=0.37 v(xcsw.sp)=0.37 v(xcsw.tail)={vdd-0.36} v(xcsw.vbc)=0.78 v(xcsw.vbcm)=0.37
+.nodeset v(xcsw.xn)=0.50 v(xcsw.xp)=0.50
+.nodeset v(outp0)=0.6 v(outn0)=0.6 v(inp0)=0.3 v(inn0)=0.3 v(outp16)=0.6 v(outn16)=0.6 v(inp16)=0.3 v(inn16)=0.3
+.nodeset v(outp31)=0.6 v(outn31)=0.6 v(inp31)=0.3 v(inn31)=0.3 v(outpsw)=0.6 v(outnsw)=0.6 v(inpsw)=0.3 v(innsw)=0.3
+
 .option rshunt=1e12
 

@@ -178,6 +178,53 @@ iccc31p1 0 xcc31p1.cmg dc 0 ac 0
 * resistance and far above every impedance near the loops' crossovers.
 .option rshunt=1e9
 
+* Starting guesses for the operating point. At slow_cold gmin and source stepping fail on the
+* OTA with its bias cell without them; they are the converged values of one run, supply-relative
+* where a node follows the supply.
+.nodeset v(xbc0p2.a)=0.57 v(xbc0p2.b1)=0.45 v(xbc0p2.c0)=0.17 v(xbc0p2.c1)=0.18 v(xbc0p2.c2)=0.18 v(xbc0p2.da)=0.34
+.nodeset v(xbc0p2.g)=0.61 v(xbc0p2.nb)=0.43 v(xbc0p2.pd)=0.45 v(xbc0p2.r1)=0.22 v(xbc0p2.r2)=0.15 v(xbc0p2.r3)=0.07
+.nodeset v(xbc0p2.rc)=0.50 v(xbc0p2.st)={vdd-0.02} v(xbc0p2.t1)=0.75 v(xbc0p2.tail)={vdd-0.3} v(xbc0p2.x)=0.29
+.nodeset v(xbc16p2.a)=0.57 v(xbc16p2.b1)=0.45 v(xbc16p2.c0)=0.17 v(xbc16p2.c1)=0.18 v(xbc16p2.c2)=0.18 v(xbc16p2.da)=0.34
+.nodeset v(xbc16p2.g)=0.61 v(xbc16p2.nb)=0.43 v(xbc16p2.pd)=0.45 v(xbc16p2.r1)=0.22 v(xbc16p2.r2)=0.15 v(xbc16p2.r3)=0.07
+.nodeset v(xbc16p2.rc)=0.50 v(xbc16p2.st)={vdd-0.02} v(xbc16p2.t1)=0.75 v(xbc16p2.tail)={vdd-0.3} v(xbc16p2.x)=0.29
+.nodeset v(xbc31p2.a)=0.57 v(xbc31p2.b1)=0.45 v(xbc31p2.c0)=0.17 v(xbc31p2.c1)=0.18 v(xbc31p2.c2)=0.18 v(xbc31p2.da)=0.34
+.nodeset v(xbc31p2.g)=0.61 v(xbc31p2.nb)=0.43 v(xbc31p2.pd)=0.45 v(xbc31p2.r1)=0.22 v(xbc31p2.r2)=0.15 v(xbc31p2.r3)=0.07
+.nodeset v(xbc31p2.rc)=0.50 v(xbc31p2.st)={vdd-0.02} v(xbc31p2.t1)=0.75 v(xbc31p2.tail)={vdd-0.3} v(xbc31p2.x)=0.29
+.nodeset v(xbc0p1.a)=0.57 v(xbc0p1.b1)=0.45 v(xbc0p1.c0)=0.17 v(xbc0p1.c1)=0.18 v(xbc0p1.c2)=0.18 v(xbc0p1.da)=0.34
+.nodeset v(xbc0p1.g)=0.61 v(xbc0p1.nb)=0.43 v(xbc0p1.pd)=0.45 v(xbc0p1.r1)=0.22 v(xbc0p1.r2)=0.15 v(xbc0p1.r3)=0.07
+.nodeset v(xbc0p1.rc)=0.50 v(xbc0p1.st)={vdd-0.02} v(xbc0p1.t1)=0.75 v(xbc0p1.tail)={vdd-0.3} v(xbc0p1.x)=0.29
+.nodeset v(xbc16p1.a)=0.57 v(xbc16p1.b1)=0.45 v(xbc16p1.c0)=0.17 v(xbc16p1.c1)=0.18 v(xbc16p1.c2)=0.18 v(xbc16p1.da)=0.34
+.nodeset v(xbc16p1.g)=0.61 v(xbc16p1.nb)=0.43 v(xbc16p1.pd)=0.45 v(xbc16p1.r1)=0.22 v(xbc16p1.r2)=0.15 v(xbc16p1.r3)=0.07
+.nodeset v(xbc16p1.rc)=0.50 v(xbc16p1.st)={vdd-0.02} v(xbc16p1.t1)=0.75 v(xbc16p1.tail)={vdd-0.3} v(xbc16p1.x)=0.29
+.nodeset v(xbc31p1.a)=0.57 v(xbc31p1.b1)=0.45 v(xbc31p1.c0)=0.17 v(xbc31p1.c1)=0.18 v(xbc31p1.c2)=0.18 v(xbc31p1.da)=0.34
+.nodeset v(xbc31p1.g)=0.61 v(xbc31p1.nb)=0.43 v(xbc31p1.pd)=0.45 v(xbc31p1.r1)=0.22 v(xbc31p1.r2)=0.15 v(xbc31p1.r3)=0.07
+.nodeset v(xbc31p1.rc)=0.50 v(xbc31p1.st)={vdd-0.02} v(xbc31p1.t1)=0.75 v(xbc31p1.tail)={vdd-0.3} v(xbc31p1.x)=0.29
+.nodeset v(xcc0p2.cmg)=0.35 v(xcc0p2.cms)=0.35 v(xcc0p2.czn)=0.50 v(xcc0p2.czp)=0.50 v(xcc0p2.gn)={vdd-0.68} v(xcc0p2.gp)={vdd-0.68}
+.nodeset v(xcc0p2.mn)=0.35 v(xcc0p2.mp)=0.35 v(xcc0p2.rbn)=0.60 v(xcc0p2.rbp)=0.60 v(xcc0p2.rr)=0.35 v(xcc0p2.rtn)=0.37
+.nodeset v(xcc0p2.rtp)=0.37 v(xcc0p2.sn)=0.37 v(xcc0p2.sp)=0.37 v(xcc0p2.tail)={vdd-0.36} v(xcc0p2.vbc)=0.78 v(xcc0p2.vbcm)=0.37
+.nodeset v(xcc0p2.xn)=0.50 v(xcc0p2.xp)=0.50
+.nodeset v(xcc16p2.cmg)=0.35 v(xcc16p2.cms)=0.35 v(xcc16p2.czn)=0.50 v(xcc16p2.czp)=0.50 v(xcc16p2.gn)={vdd-0.68} v(xcc16p2.gp)={vdd-0.68}
+.nodeset v(xcc16p2.mn)=0.35 v(xcc16p2.mp)=0.35 v(xcc16p2.rbn)=0.60 v(xcc16p2.rbp)=0.60 v(xcc16p2.rr)=0.35 v(xcc16p2.rtn)=0.37
+.nodeset v(xcc16p2.rtp)=0.37 v(xcc16p2.sn)=0.37 v(xcc16p2.sp)=0.37 v(xcc16p2.tail)={vdd-0.36} v(xcc16p2.vbc)=0.78 v(xcc16p2.vbcm)=0.37
+.nodeset v(xcc16p2.xn)=0.50 v(xcc16p2.xp)=0.50
+.nodeset v(xcc31p2.cmg)=0.35 v(xcc31p2.cms)=0.35 v(xcc31p2.czn)=0.50 v(xcc31p2.czp)=0.50 v(xcc31p2.gn)={vdd-0.68} v(xcc31p2.gp)={vdd-0.68}
+.nodeset v(xcc31p2.mn)=0.35 v(xcc31p2.mp)=0.35 v(xcc31p2.rbn)=0.60 v(xcc31p2.rbp)=0.60 v(xcc31p2.rr)=0.35 v(xcc31p2.rtn)=0.37
+.nodeset v(xcc31p2.rtp)=0.37 v(xcc31p2.sn)=0.37 v(xcc31p2.sp)=0.37 v(xcc31p2.tail)={vdd-0.36} v(xcc31p2.vbc)=0.78 v(xcc31p2.vbcm)=0.37
+.nodeset v(xcc31p2.xn)=0.50 v(xcc31p2.xp)=0.50
+.nodeset v(xcc0p1.cmg)=0.35 v(xcc0p1.cms)=0.35 v(xcc0p1.czn)=0.50 v(xcc0p1.czp)=0.50 v(xcc0p1.gn)={vdd-0.68} v(xcc0p1.gp)={vdd-0.68}
+.nodeset v(xcc0p1.mn)=0.35 v(xcc0p1.mp)=0.35 v(xcc0p1.rbn)=0.60 v(xcc0p1.rbp)=0.60 v(xcc0p1.rr)=0.35 v(xcc0p1.rtn)=0.37
+.nodeset v(xcc0p1.rtp)=0.37 v(xcc0p1.sn)=0.37 v(xcc0p1.sp)=0.37 v(xcc0p1.tail)={vdd-0.36} v(xcc0p1.vbc)=0.78 v(xcc0p1.vbcm)=0.37
+.nodeset v(xcc0p1.xn)=0.50 v(xcc0p1.xp)=0.50
+.nodeset v(xcc16p1.cmg)=0.35 v(xcc16p1.cms)=0.35 v(xcc16p1.czn)=0.50 v(xcc16p1.czp)=0.50 v(xcc16p1.gn)={vdd-0.68} v(xcc16p1.gp)={vdd-0.68}
+.nodeset v(xcc16p1.mn)=0.35 v(xcc16p1.mp)=0.35 v(xcc16p1.rbn)=0.60 v(xcc16p1.rbp)=0.60 v(xcc16p1.rr)=0.35 v(xcc16p1.rtn)=0.37
+.nodeset v(xcc16p1.rtp)=0.37 v(xcc16p1.sn)=0.37 v(xcc16p1.sp)=0.37 v(xcc16p1.tail)={vdd-0.36} v(xcc16p1.vbc)=0.78 v(xcc16p1.vbcm)=0.37
+.nodeset v(xcc16p1.xn)=0.50 v(xcc16p1.xp)=0.50
+.nodeset v(xcc31p1.cmg)=0.35 v(xcc31p1.cms)=0.35 v(xcc31p1.czn)=0.50 v(xcc31p1.czp)=0.50 v(xcc31p1.gn)={vdd-0.68} v(xcc31p1.gp)={vdd-0.68}
+.nodeset v(xcc31p1.mn)=0.35 v(xcc31p1.mp)=0.35 v(xcc31p1.rbn)=0.60 v(xcc31p1.rbp)=0.60 v(xcc31p1.rr)=0.35 v(xcc31p1.rtn)=0.37
+.nodeset v(xcc31p1.rtp)=0.37 v(xcc31p1.sn)=0.37 v(xcc31p1.sp)=0.37 v(xcc31p1.tail)={vdd-0.36} v(xcc31p1.vbc)=0.78 v(xcc31p1.vbcm)=0.37
+.nodeset v(xcc31p1.xn)=0.50 v(xcc31p1.xp)=0.50
+
+
 .control
 set num_threads=1
 op

@@ -81,6 +81,18 @@ vz in snn dc 0
 * gmin and source stepping fail. It is far above every impedance in the measured band.
 .option rshunt=1e12
 
+* Starting guesses for the operating point. At slow_cold gmin and source stepping fail on the
+* OTA with its bias cell without them; they are the converged values of one run, supply-relative
+* where a node follows the supply.
+.nodeset v(xbias.a)=0.57 v(xbias.b1)=0.45 v(xbias.c0)=0.17 v(xbias.c1)=0.18 v(xbias.c2)=0.18 v(xbias.da)=0.34
+.nodeset v(xbias.g)=0.61 v(xbias.nb)=0.43 v(xbias.pd)=0.45 v(xbias.r1)=0.22 v(xbias.r2)=0.15 v(xbias.r3)=0.07
+.nodeset v(xbias.rc)=0.50 v(xbias.st)={vdd-0.02} v(xbias.t1)=0.75 v(xbias.tail)={vdd-0.3} v(xbias.x)=0.29
+.nodeset v(xdut.cmg)=0.35 v(xdut.cms)=0.35 v(xdut.czn)=0.50 v(xdut.czp)=0.50 v(xdut.gn)={vdd-0.68} v(xdut.gp)={vdd-0.68}
+.nodeset v(xdut.mn)=0.35 v(xdut.mp)=0.35 v(xdut.rbn)=0.60 v(xdut.rbp)=0.60 v(xdut.rr)=0.35 v(xdut.rtn)=0.37
+.nodeset v(xdut.rtp)=0.37 v(xdut.sn)=0.37 v(xdut.sp)=0.37 v(xdut.tail)={vdd-0.36} v(xdut.vbc)=0.78 v(xdut.vbcm)=0.37
+.nodeset v(xdut.xn)=0.50 v(xdut.xp)=0.50
+
+
 .control
 set num_threads=1
 op

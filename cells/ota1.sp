@@ -7,8 +7,8 @@ xmbias ib ib vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ takes the bias cell's 5 uA, l
 xmtail tail ib vdd vdd sg13_lv_pmos w=160u l=2u ng=40 $ 20x, 100 uA, slews Cc at 33 V/us
 
 * input pair
-xm1 xp inp tail tail sg13_lv_pmos w=260u l=1u ng=52 $ gm/Id near 20, area for flicker against 1.4 pF of gate
-xm2 xn inn tail tail sg13_lv_pmos w=260u l=1u ng=52 $ same as xm1
+xm1 xp inp tail tail sg13_lv_pmos w=370u l=0.7u ng=74 $ area of 260/1 for flicker, deeper weak inversion gives 1.15 pF of gate
+xm2 xn inn tail tail sg13_lv_pmos w=370u l=0.7u ng=74 $ same as xm1
 
 * cross-coupled load
 * M3b is 0.95 of M3a. With the loads' own gds the differential load stays positive at every corner.
@@ -27,16 +27,18 @@ xm5p sp xp vss vss sg13_lv_nmos w=5.7u l=1u ng=2 $ pull-down, 46 uA at tt
 xm9p outp vbc sp vss sg13_lv_nmos w=32u l=0.5u ng=8 $ cascode for output resistance, gain
 xm7p mp xp vss vss sg13_lv_nmos w=3.4u l=1u ng=2 $ 26 uA, drives the side n pull-up
 xm10p gn vbc mp vss sg13_lv_nmos w=16u l=0.5u ng=4 $ xm9's current density, so xm7 sees the same vds as xm5
-xm8p gp gp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 $ mirror diode, pole well above 100 MHz
-xm6p outp gp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ 2x xm8, a low ratio for the mirror's noise
+* xm8 runs at gm/Id near 6 for less noise gm. Its larger vsg pushes xm10 out of saturation at
+* slow_cold (vds 53 mV), so xm7 loses its cascode there.
+xm8p gp gp vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ mirror diode
+xm6p outp gp vdd vdd sg13_lv_pmos w=12u l=1u ng=4 $ 2x xm8 in equal fingers, a low ratio for the mirror's noise
 
 * class AB output, side n
 xm5n sn xn vss vss sg13_lv_nmos w=5.7u l=1u ng=2 $ same as xm5p
 xm9n outn vbc sn vss sg13_lv_nmos w=32u l=0.5u ng=8 $ same as xm9p
 xm7n mn xn vss vss sg13_lv_nmos w=3.4u l=1u ng=2 $ same as xm7p
 xm10n gp vbc mn vss sg13_lv_nmos w=16u l=0.5u ng=4 $ same as xm10p
-xm8n gn gn vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 $ same as xm8p
-xm6n outn gn vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ same as xm6p
+xm8n gn gn vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ same as xm8p
+xm6n outn gn vdd vdd sg13_lv_pmos w=12u l=1u ng=4 $ same as xm6p
 
 * output cascode gate
 * The replica runs at xm9's current density, so the pull-down drains sit at the rppd drop, which
@@ -47,11 +49,12 @@ xrr rr vss vss rppd w=0.5u l=280u $ about 145 kOhm, puts the pull-down drains ne
 
 * Miller compensation
 * Rz was set for the fastest 0.1% settling of a full-scale step and the p1 margin, not for the
-* widest UGBW. A larger Rz puts the zero below the loop crossover and leaves a slow doublet tail.
-xrzp xp czp vss rppd w=1u l=12u $ about 3.1 kOhm nulling resistor
-xccp czp outp cap_cmim w=44.7u l=44.7u $ 3.00 pF, sampled noise against slew and UGBW
-xrzn xn czn vss rppd w=1u l=12u $ same as xrzp
-xccn czn outn cap_cmim w=44.7u l=44.7u $ same as xccp
+* widest UGBW. A larger Rz puts the zero below the loop crossover and leaves a slow doublet tail,
+* so Rz falls when Cc grows (with 3.95 pF, 10 um settled in 84 ns at slow_cold and 8.5 um in 75 ns).
+xrzp xp czp vss rppd w=1u l=8.5u $ about 2.2 kOhm nulling resistor
+xccp czp outp cap_cmim w=51.3u l=51.3u $ 3.95 pF against the pair's higher gm, sampled noise against slew
+xrzn xn czn vss rppd w=1u l=8.5u $ same as xrzp
+xccn czn outn cap_cmim w=51.3u l=51.3u $ same as xccp
 
 * common-mode control
 * xrcm splits the sense node from the gate line so that the stability bench can break the
@@ -100,7 +103,7 @@ xb4 xp xn vbp t4 vdd vss ota1_trim_bit n=16 wsw=2u
 
 * One binary-weighted bit: n unit sources on the tail's gate, a PMOS steering pair and an inverter
 .subckt ota1_trim_bit xp xn vbp t vdd vss n=1 wsw=0.5u
-xsrc d vbp vdd vdd sg13_lv_pmos w={n*0.68u} l=2u ng={n} $ 0.43 uA a unit, about 16 mV span at tt
+xsrc d vbp vdd vdd sg13_lv_pmos w={n*1.62u} l=4u ng={n} $ about 0.5 uA a unit, long for flicker, sized for the span at slow_cold
 xon xn tb d vdd sg13_lv_pmos w={wsw} l=0.13u $ on when the bit is high
 xoff xp t d vdd sg13_lv_pmos w={wsw} l=0.13u $ on when the bit is low
 xinvp tb t vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ bit complement

@@ -41,7 +41,21 @@ Noise above the plan's budget (ota1_noise, all corners), three attempts
    fast_hot, so both rows stay open at fast_hot and the sampled row at every corner. At fast_hot the in-band sum is
    made of pair flicker (6.60 uV), the class AB stage (5.38), load flicker (4.68) and the trim sources (2.23), and
    the sampled term of the class AB stage (1.66e-10), the pair (0.92e-10), Rz (0.42e-10), the loads (0.31e-10) and
-   the trim (0.11e-10). Attempt 3 is recorded below.
+   the trim (0.11e-10).
+
+   Attempt 3 is the OTA now in cells/ota1.sp. The pair went to 370/0.7 um, the same gate area deeper in weak
+   inversion, which cuts its gate capacitance from 1.45 to 1.17 pF and with it the noise gain. The class AB mirror
+   runs at a gm/Id near 6 (6/1 um diode, 12/1 um output), Cc rose to 3.95 pF with Rz cut to about 2.2 kOhm so that
+   the zero stays above the crossover, and the trim unit grew to 1.62/4 um for its flicker and its span. The
+   schematic gave 6.91, 6.58 and 9.63 uVrms and 1.91e-10, 1.52e-10 and 2.49e-10 V^2 (SNDR estimates 80.6, 80.8 and
+   80.1 dB). Eight variants around it, recorded with the figures of all three attempts in reviews/ota1_noise, kept
+   the fast_hot sum of the two terms at the input between 3.8 and 3.9e-10 V^2, where 80.5 dB needs 2.9e-10. Both
+   noise rows are therefore left unmet and marked out of reach by sizing. Chopping the first OTA, or a larger Cc
+   with a faster second stage, is the change of architecture that they need.
+
+   The quieter mirror has a cost. Its diode's larger source-gate voltage leaves xm10 with 53 mV across it at
+   slow_cold, out of saturation, so xm7 loses its cascode there. No row covers it; the settling, margin and
+   headroom rows still hold at that corner.
 
    The plan's budget itself was short. It took the noise gain of the first integrator as 2.26 without the input
    pair's gate capacitance on the summing node. With Cp in the gain, the first cut gives 5.2e-10 V^2 at fast_hot
@@ -128,11 +142,13 @@ Trim span fell to 11.5 mV when Cin1 took the DAC's charge too (trim, tt)
    redesigned OTA has a trim unit of 0.68/2 um (0.43 uA at tt), which gives 19.8, 17.4 and 23.6 mV at tt,
    slow_cold and fast_hot.
 
-Operating point of the OTA benches failed with the new bias cell (ota1_ac, slow_cold)
+Operating point of the OTA benches failed with the new bias cell (ota1_ac, ota1_noise, slow_cold)
    Gmin and source stepping both failed on the OTA with the bias amplifier's loop in the same netlist, so one
    revision of the OTA work ran with an ideal 4.64 uA source at slow_cold. A 1e12 ohm shunt on every node
-   (.option rshunt) lets the operating point converge, and the benches that need an operating point now carry it.
-   It is far above every impedance in the measured band.
+   (.option rshunt) made tt and fast_hot converge, but slow_cold still failed in the ac, noise and headroom
+   benches, on the extracted and the schematic OTA alike, while the bias cell alone converged. The benches now give
+   .nodeset starting guesses for the bias cell's and the OTA's internal nodes, the converged values of one
+   slow_cold run with the supply-following nodes written against vdd.
 
 Calibration restarted while start stayed high (top, short windows, tt)
    The first logic started a search whenever start was high in the idle state, so a level start ran the search
