@@ -178,9 +178,9 @@ iccc31p1 0 xcc31p1.cmg dc 0 ac 0
 * resistance and far above every impedance near the loops' crossovers.
 .option rshunt=1e9
 
-* Starting guesses for the operating point. At slow_cold gmin and source stepping fail on the
-* OTA with its bias cell without them; they are the converged values of one run, supply-relative
-* where a node follows the supply.
+* Starting guesses for the operating point: the bias cells' and OTAs' internal nodes, written
+* against vdd where they follow it, and the outputs and summing nodes. Without all of them gmin
+* and source stepping fail at slow_cold or at fast_hot.
 .nodeset v(xbc0p2.a)=0.57 v(xbc0p2.b1)=0.45 v(xbc0p2.c0)=0.17 v(xbc0p2.c1)=0.18 v(xbc0p2.c2)=0.18 v(xbc0p2.da)=0.34
 .nodeset v(xbc0p2.g)=0.61 v(xbc0p2.nb)=0.43 v(xbc0p2.pd)=0.45 v(xbc0p2.r1)=0.22 v(xbc0p2.r2)=0.15 v(xbc0p2.r3)=0.07
 .nodeset v(xbc0p2.rc)=0.50 v(xbc0p2.st)={vdd-0.02} v(xbc0p2.t1)=0.75 v(xbc0p2.tail)={vdd-0.3} v(xbc0p2.x)=0.29
@@ -223,7 +223,12 @@ iccc31p1 0 xcc31p1.cmg dc 0 ac 0
 .nodeset v(xcc31p1.mn)=0.35 v(xcc31p1.mp)=0.35 v(xcc31p1.rbn)=0.60 v(xcc31p1.rbp)=0.60 v(xcc31p1.rr)=0.35 v(xcc31p1.rtn)=0.37
 .nodeset v(xcc31p1.rtp)=0.37 v(xcc31p1.sn)=0.37 v(xcc31p1.sp)=0.37 v(xcc31p1.tail)={vdd-0.36} v(xcc31p1.vbc)=0.78 v(xcc31p1.vbcm)=0.37
 .nodeset v(xcc31p1.xn)=0.50 v(xcc31p1.xp)=0.50
-
+.nodeset v(opc0p2)=0.6 v(onc0p2)=0.6 v(snpc0p2)=0.3 v(snnc0p2)=0.3 v(ipc0p2)=0.3 v(inc0p2)=0.3
+.nodeset v(opc16p2)=0.6 v(onc16p2)=0.6 v(snpc16p2)=0.3 v(snnc16p2)=0.3 v(ipc16p2)=0.3 v(inc16p2)=0.3
+.nodeset v(opc31p2)=0.6 v(onc31p2)=0.6 v(snpc31p2)=0.3 v(snnc31p2)=0.3 v(ipc31p2)=0.3 v(inc31p2)=0.3
+.nodeset v(opc0p1)=0.6 v(onc0p1)=0.6 v(snpc0p1)=0.3 v(snnc0p1)=0.3 v(ipc0p1)=0.3 v(inc0p1)=0.3
+.nodeset v(opc16p1)=0.6 v(onc16p1)=0.6 v(snpc16p1)=0.3 v(snnc16p1)=0.3 v(ipc16p1)=0.3 v(inc16p1)=0.3
+.nodeset v(opc31p1)=0.6 v(onc31p1)=0.6 v(snpc31p1)=0.3 v(snnc31p1)=0.3 v(ipc31p1)=0.3 v(inc31p1)=0.3
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ rrp vrp vrefp 10
 vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
 
-* chgtol checked against the default on the bits and y1 at every corner
-.options chgtol=1e-13
+* chgtol stays at its default: with 1e-13 the full-period record stopped with timestep too
+* small at 131 us, and the same happened with the references through 20 ohm
 
 * 64 start cycles and 512 more
 .tran 2n {t_clock + 577 * 200n}

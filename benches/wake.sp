@@ -3,7 +3,6 @@
 .include $ROOT/netlists/int2.sp
 .include $ROOT/netlists/modulator.sp
 
-.options chgtol=1e-13
 
 .param ramp=2u t_clock=2.5u cycle=200n cycles=160
 .param t_stop={t_clock + cycles * cycle + 20n}

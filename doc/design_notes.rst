@@ -170,7 +170,7 @@ Device probes in the extracted OTA (ota1_ac)
 
 Estimated wire and bottom-plate capacitors failed LVS (sc1, ota1)
    Plain capacitors in the schematics of the drawn cells have no device in the layout. They were taken out of ota1
-   and sc1, and the extraction now supplies the wiring (2545 fF in ota1 and 1803 fF in sc1 in all).
+   and sc1, and the extraction now supplies the wiring (2,292 fF in ota1 and 1,803 fF in sc1 in all, with the OTA of attempt 3).
 
 Common-mode loop of codes 0 and 16 read from the code-31 instance (ota1_loop)
    The first version of the loop bench took the CMFB gate voltage of all three codes from the code-31 instance, so
@@ -199,10 +199,12 @@ XSPICE forced trtol to 1 in the whole-modulator bench (top, tt)
    to 7 by set xtrtol=7, with Icarus and Verilator images alike. The top bench now sets xtrtol=7. Over 65 cycles at
    tt the two settings gave the same bits and y1 within 0.98 uV (make xtrtol-check).
 
-Timestep too small with chgtol=1e-13 in the top bench (top, tt)
-   The tone bench runs with chgtol=1e-13, which over 30 cycles cut the Newton iterations by 36 % at tt with the
-   same bits at the three corners and y1 within 7.0 uV (make solver-check). The top bench stopped with "timestep
-   too small" at 11.9 us with the same option and xtrtol=7, so it keeps the default chgtol.
+Timestep too small with chgtol=1e-13 (top, tone records, tt)
+   Over 30 cycles chgtol=1e-13 cut the Newton iterations by 36 % at tt with the same bits at the three corners and
+   y1 within 7.0 uV (make solver-check), so the tone benches took it. It then stopped three runs with "timestep too
+   small": the top bench at 11.9 us, the full-period tone record at 131 us on the input node, and the record with
+   the references through 20 ohm and 1 nF at 3.5 us on the clock node. Every bench and record now keeps the default
+   chgtol, at the cost of the iterations.
 
 A 0.2 ns print step made ngspice take 1,000 steps a cycle
    ngspice bounds its internal step by the print step. A 20-cycle whole-modulator run took 194 s with 0.2 ns and

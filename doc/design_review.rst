@@ -165,7 +165,7 @@ time), and the changed plan was read once more against the specification. The ro
        diode.
      - Risks the gain and the output common mode
      - The cascode gate comes from a replica stack.
-     - ota1_ac prints the headroom at every corner; the mismatch run (int1_offset)
+     - Row ota1_ab_headroom on the ota1_headroom bench (schematic) at every corner
    * - 16
      - The function row passed with the co-simulated search ending at code 00001, so it cannot show that the
        calibration works.

@@ -11,7 +11,8 @@ vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
 
 * 64 start cycles, 297 to fill the sinc3 and one period of 1024 filtered samples
-.options chgtol=1e-13
+* chgtol stays at its default: with 1e-13 the full-period record stopped with timestep too
+* small at 131 us, and the same happened with the references through 20 ohm
 .tran 2n {t_clock + 1390 * 200n}
 .save v(p2) v(q)
 
