@@ -3,6 +3,10 @@
 .include $ROOT/netlists/int2.sp
 .include $ROOT/netlists/modulator.sp
 
+* Without chgtol=1e-13 the slow_cold run stops with timestep too small on vrefp at 29 us;
+* with it, it runs through.
+.options chgtol=1e-13
+
 
 .param ramp=2u t_clock=2.5u cycle=200n cycles=160
 .param t_stop={t_clock + cycles * cycle + 20n}

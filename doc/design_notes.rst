@@ -203,8 +203,10 @@ Timestep too small with chgtol=1e-13 (top, tone records, tt)
    Over 30 cycles chgtol=1e-13 cut the Newton iterations by 36 % at tt with the same bits at the three corners and
    y1 within 7.0 uV (make solver-check), so the tone benches took it. It then stopped three runs with "timestep too
    small": the top bench at 11.9 us, the full-period tone record at 131 us on the input node, and the record with
-   the references through 20 ohm and 1 nF at 3.5 us on the clock node. Every bench and record now keeps the default
-   chgtol, at the cost of the iterations.
+   the references through 20 ohm and 1 nF at 3.5 us on the clock node. Those benches and records now keep the
+   default chgtol, at the cost of the iterations. The wake-up bench went the other way: on the default it stopped
+   at 29.3 us on vrefp at slow_cold, and with chgtol=1e-13 it ran through, so it keeps the option. Neither setting
+   is safe for every deck here, so each long deck carries the one that was seen to run.
 
 A 0.2 ns print step made ngspice take 1,000 steps a cycle
    ngspice bounds its internal step by the print step. A 20-cycle whole-modulator run took 194 s with 0.2 ns and
