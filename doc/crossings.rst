@@ -55,9 +55,9 @@ Misses
 Three figures miss a row at the crossings. None of them is mended yet; each stands in signoff/pending.
 
 - The first OTA's UGBW is 28.3 MHz at ff_passive_slow against the specification's 30 MHz, most likely because the
-  reference current is vrefn across an rppd resistor, so at the slow resistor corner the bias falls to 4.69 uA, while the slow
-  capacitor corner makes Cc larger. A bias resistor of another kind, or a Cc that tracks it, would hold the
-  bandwidth.
+  reference current is vrefn across an rppd resistor. At the slow resistor corner the bias falls to 4.69 uA, while
+  the slow capacitor corner makes Cc larger. A bias resistor of another kind, or a Cc that tracks it, would hold
+  the bandwidth.
 - The first integrator's margin is 40.9 degrees at ss_passive_fast against the specification's 45. There the fast
   resistor corner raises the bias to 5.67 uA and the fast capacitor corner shrinks Cc, so the crossover moves up
   towards the class AB stage's poles while its slow transistors keep those poles low.

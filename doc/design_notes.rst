@@ -170,7 +170,8 @@ Device probes in the extracted OTA (ota1_ac)
 
 Estimated wire and bottom-plate capacitors failed LVS (sc1, ota1)
    Plain capacitors in the schematics of the drawn cells have no device in the layout. They were taken out of ota1
-   and sc1, and the extraction now supplies the wiring (2,292 fF in ota1 and 1,803 fF in sc1 in all, with the OTA of attempt 3).
+   and sc1, and the extraction now supplies the wiring (2,292 fF in ota1 and 1,803 fF in sc1 in all, with the
+   OTA of attempt 3).
 
 Common-mode loop of codes 0 and 16 read from the code-31 instance (ota1_loop)
    The first version of the loop bench took the CMFB gate voltage of all three codes from the code-31 instance, so

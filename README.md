@@ -46,7 +46,112 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 ## Results
 
-@RESULTS@
+Figures from the CI run of commit d4bd538 (`.ci/run` on a clean clone, which runs every configuration in
+`signoff/` side by side), the last change to circuits, benches and configurations, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 70 C). The benches that hold the first integrator (ota1_ac, ota1_loop, int1_step, int1_plate,
+int1_offset, trim, resonator, wake, top and tone) simulate ota1 and sc1 from their extracted layout, capacitance
+only, and every other cell from its schematic; they are marked "extracted" below. The other benches run on
+schematics. The noise figures are estimates from .noise on the schematic. "pending" marks a figure that the run had
+not printed when this README was written; see the simulation-time section.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| First OTA DC gain | >= 60 dB | 74.7 | 74.6 | 70.5 | ota1_ac | extracted |
+| First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.7 | 32.6 | 34.8 | ota1_ac | extracted |
+| First integrator differential loop phase margin | >= 45 deg | 51.0 | 50.9 | 49.6 | ota1_loop | extracted |
+| First OTA output common-mode loop phase margin | >= 45 deg | 100.6 | 101.4 | 100.8 | ota1_loop | extracted |
+| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.7 | 74.4 | 55.2 | int1_step | extracted |
+| Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.3 | 17.2 | 22.4 | trim | extracted |
+| Second integrator differential loop phase margin | >= 45 deg | 65.9 | 67.3 | 64.8 | ota2_loop | schematic |
+| Second OTA common-mode loop phase margin | >= 45 deg | 87.5 | 87.6 | 87.5 | ota2_loop | schematic |
+| Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
+| Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
+| Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | pending | pending | pending | top | extracted |
+| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | pending | not run | not run | tone | extracted |
+| Power from the supply and the references, converting | <= 500 uW | pending | not run | not run | top | extracted |
+
+The model's rows (SNDR, calibrated offset, agreement), the logic's rows and the flow's rows are later work and
+stand in `signoff/pending`. Power is judged at tt, as the specification states it; the top bench prints it at the
+other corners too. The tone bench runs at tt alone.
+
+The first OTA's own rows and the project's own rows, from the same run:
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.06 | pending | pending | resonator | extracted |
+| Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000517 | 0.00384 | 0.000249 | int1_plate | extracted |
+| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | pending | not run | not run | tone | extracted |
+| Bias cell output current into the first OTA's mirror after the supply ramp | >= 4.4 <= 6.1 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
+| Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | pending | pending | pending | ota2_ac | schematic |
+| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | pending | pending | pending | wake | extracted |
+| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | pending | pending | pending | wake | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | pending | pending | pending | wake | extracted |
+| First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | 9.63 | ota1_noise | schematic |
+| First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
+| First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
+
+### Noise budget
+
+The budget of the plan (Noise and SNDR budget, in the architecture) is summed at each corner with the first OTA's
+two terms from the ota1_noise bench of the CI run, both estimates from .noise on the schematic. The in-band term
+reaches the modulator input with the noise gain of 1.25. Quantization with both OTAs' finite gain (5.8e-10 V^2),
+kT/C of the input and DAC capacitors (1.0e-10 V^2, its 70 C value at every corner), the second integrator
+(0.05e-10 V^2) and settling and distortion (0.36e-10 V^2) are the plan's figures, not measured here. The signal at
+-2 dBFS is 0.1136 V^2.
+
+| Term (V^2 at the input, in band) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Quantization, kT/C, second integrator, settling (plan) | 7.21e-10 | 7.21e-10 | 7.21e-10 |
+| First OTA in band, (1.25 x in-band noise)^2 | 0.75e-10 | 0.68e-10 | 1.45e-10 |
+| First OTA sampled wideband term | 1.91e-10 | 1.52e-10 | 2.49e-10 |
+| Total | 9.87e-10 | 9.40e-10 | 11.15e-10 |
+| SNDR estimate | 80.61 dB | 80.82 dB | 80.08 dB |
+
+The estimate misses the plan's 80.5 dB at tt and fast_hot, and the 80 dB row is at risk at fast_hot, because the
+first OTA's two noise rows are unmet. Three recorded attempts (reviews/ota1_noise and the design notes) show them
+out of reach by sizing.
+
+### Mismatch
+
+The int1_offset bench steps one first integrator, with its own bias cell, through trim codes 16, 17, 18, 20, 24, 0
+and 31 with the input shorted, and refers the summing node at the end of each transfer to the modulator input. The
+comparator_offset bench ramps the comparator's input from -25 to +25 mV over 100 strobes. Both run 20 fixed-seed
+mismatch samples at tt in the CI run.
+
+| Figure (20 samples, tt) | Value | Row |
+|---|---|---|
+| Mismatch figures | pending | trim_cover, trim_monotonic, int1_offset_sigma, comparator_offset_sigma |
+
+These offsets and bit steps are what the model's calibration will take.
+
+### Tone
+
+The tone row fits a sine to 512 filtered samples, about a fifth of the tone's period. The fit absorbs what moves
+slowly across that stretch, so the row cannot show a second or third harmonic (in the design review's finding 14 a
+second harmonic at -48 dBc, added to ideal bits, passed it), and before the amplitude row it could not show a gain error either. It does show a
+broken loop, idle tones and noise, and the tone_amplitude row now holds the fitted amplitude within 2 % of the ideal
+0.8 x 10^(-2/20) times the sinc3 gain at the tone.
+
+The full-period record (`make tone-record`) takes about 1,400 cycles with an FFT over whole periods, at 10 ohm and
+at 20 ohm with 1 nF at the reference pins. Neither has a result yet. Three runs this session stopped or ran out of
+time:
+
+| Run | Design | Outcome |
+|---|---|---|
+| 10 ohm, chgtol=1e-13 | OTA of attempt 2 (commit f23bce2) | stopped with timestep too small at 131 us of 280 us |
+| 20 ohm and 1 nF, chgtol=1e-13 | same | stopped with timestep too small at 3.5 us, on the clock node |
+| 20 ohm and 1 nF, default chgtol | same | not finished after its 180-minute limit, on a machine loaded with eight other runs |
+
+A fourth, at 10 ohm on this commit's OTA, was stopped after an hour to free the cores for the CI run. The records
+now have 300 minutes each and keep the default chgtol; the harmonics of both stay to be recorded.
+
+### Crossings
+
+`make crossings` ran each block's shortest bench once at ff, 1.08 V, 70 C and with the passives at the opposite
+corner from the transistors. Three figures miss a row there: the first OTA's UGBW (28.3 MHz at ff_passive_slow), the
+first integrator's margin (40.9 degrees at ss_passive_fast) and the second OTA's swing gain (48.8 dB at ff_hot_low).
+They are listed in `signoff/pending`; every figure of that run is in doc/crossings.rst.
 
 ## Ports
 
@@ -105,7 +210,14 @@ Longer records are make targets outside CI, with their configurations in `review
 | `doc/` | Design review table, design notes, crossings and pictures |
 | `tests/` | Tests of the measurement code with their cases, and the planted faults |
 
-@SIMTIME@
+## Simulation time
+
+The CI run of commit d4bd538 (`.ci/run` on a clean clone, eight cores) started at 04:27. When this README was written its top benches were still running, so the wall time is not known here. The three top
+benches (about 500 cycles with the co-simulated logic, one core each) and the tone bench (577 cycles) set its
+length; the int1_offset and comparator_offset benches add 20 mismatch samples each, and the resonator fault runs
+its bench again on a patched copy after the rows. The previous CI run took about 100 minutes. The issue's aim of
+45 minutes is not met; the long benches are the place to cut, and the design notes record what the solver settings
+gave.
 
 ## Open items
 
