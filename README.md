@@ -108,8 +108,8 @@ kT/C of the input and DAC capacitors (1.0e-10 V^2, its 70 C value at every corne
 | Total | 9.87e-10 | 9.40e-10 | 11.15e-10 |
 | SNDR estimate | 80.61 dB | 80.82 dB | 80.08 dB |
 
-The estimate misses the plan's 80.5 dB at tt and fast_hot, and the 80 dB row is at risk at fast_hot, because the
-first OTA's two noise rows are unmet. Three recorded attempts (reviews/ota1_noise and the design notes) show them
+The estimate reaches 80.5 dB at tt and slow_cold but not at fast_hot (80.08 dB), where the margin to the 80 dB row
+is under 0.1 dB, because the first OTA's two noise rows are unmet there. Three recorded attempts (reviews/ota1_noise and the design notes) show them
 out of reach by sizing.
 
 ### Mismatch
@@ -128,9 +128,9 @@ These offsets and bit steps are what the model's calibration will take.
 ### Tone
 
 The tone row fits a sine to 512 filtered samples, about a fifth of the tone's period. The fit absorbs what moves
-slowly across that stretch, so the row cannot show a second or third harmonic (in the design review's finding 14 a
-second harmonic at -48 dBc, added to ideal bits, passed it), and before the amplitude row it could not show a gain error either. It does show a
-broken loop, idle tones and noise, and the tone_amplitude row now holds the fitted amplitude within 2 % of the ideal
+slowly across that stretch, so the row cannot show a second or third harmonic (in the design review's finding 14
+a second harmonic at -48 dBc, added to ideal bits, passed it), and before the amplitude row it could not show a
+gain error either. It does show a broken loop, idle tones and noise, and the tone_amplitude row now holds the fitted amplitude within 2 % of the ideal
 0.8 x 10^(-2/20) times the sinc3 gain at the tone.
 
 The full-period record (`make tone-record`) takes about 1,400 cycles with an FFT over whole periods, at 10 ohm and
