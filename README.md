@@ -121,9 +121,13 @@ mismatch samples at tt in the CI run.
 
 | Figure (20 samples, tt) | Value | Row |
 |---|---|---|
-| Mismatch figures | pending | trim_cover, trim_monotonic, int1_offset_sigma, comparator_offset_sigma |
+| First integrator offset at the modulator input, trim at 16, sigma (mean) | 0.39 mV (0.57 mV) | int1_offset_sigma, printed |
+| Trim range left beyond the offset at the nearer end, worst sample | 14.8 LSB (limit >= 2) | trim_cover |
+| Smallest trim bit step, worst sample (LSB step, MSB step 19.1 to 19.3 mV) | 1.18 mV (limit > 0) | trim_monotonic |
+| Comparator input offset, sigma (mean) | 4.1 mV (-0.31 mV), in 0.5 mV steps of the ramp | comparator_offset_sigma, printed |
 
-These offsets and bit steps are what the model's calibration will take.
+The sigmas here are the sample standard deviations of the 20 values that the run's samples printed. These offsets
+and bit steps are what the model's calibration will take.
 
 ### Tone
 
