@@ -207,9 +207,10 @@ Timestep too small with chgtol=1e-13 (top, tone records, tt)
    the references through 20 ohm and 1 nF at 3.5 us on the clock node. Those benches and records now keep the
    default chgtol, at the cost of the iterations. The wake-up bench went the other way: on the default it stopped
    at 29.3 us on vrefp at slow_cold, and with chgtol=1e-13 it ran through, so it keeps the option. In the CI run of
-   commit d4bd538 the same deck then stopped at fast_hot, at 12.8 us on vrefp, so the wake rows have no value there
-   and stand open. Neither setting is safe for every deck here; the reference node's stiffness (10 ohm and 100 fF
-   against the DAC's switched charge) is the likely place to look, and it is not resolved yet.
+   commit d4bd538 the same deck then stopped at tt (30.0 us) and at fast_hot (12.8 us), both on vrefp, so the wake
+   rows have no value there and stand open. Neither setting is safe for every deck here. The reference node's
+   stiffness (10 ohm and 100 fF against the DAC's switched charge) is the likely place to look, and it is not
+   resolved yet.
 
 A 0.2 ns print step made ngspice take 1,000 steps a cycle
    ngspice bounds its internal step by the print step. A 20-cycle whole-modulator run took 194 s with 0.2 ns and

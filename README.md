@@ -226,5 +226,5 @@ gave.
 ## Open items
 
 The real-number model, the OpenROAD flow of the calibration logic, two of the four planted faults and the datasheet
-are later work. They, the first OTA's two noise rows, the wake rows at fast_hot (the bench stops on a timestep
-there) and three crossing misses are listed with their reasons in `signoff/pending`.
+are later work. They, the first OTA's two noise rows, the wake rows at tt and fast_hot (the bench stops on a
+timestep there) and three crossing misses are listed with their reasons in `signoff/pending`.
