@@ -52,7 +52,8 @@ Figures from the CI run of commit d4bd538 (`.ci/run` on a clean clone, which run
 int1_offset, trim, resonator, wake, top and tone) simulate ota1 and sc1 from their extracted layout, capacitance
 only, and every other cell from its schematic; they are marked "extracted" below. The other benches run on
 schematics. The noise figures are estimates from .noise on the schematic. "pending" marks a figure that the run had
-not printed when this README was written; see the simulation-time section.
+not printed when this README was written (see the simulation-time section), and "stopped" one whose bench ended
+with a timestep too small.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -79,14 +80,14 @@ The first OTA's own rows and the project's own rows, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.06 | pending | pending | resonator | extracted |
+| Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.06 | 1.05 | 1.06 | resonator | extracted |
 | Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000517 | 0.00384 | 0.000249 | int1_plate | extracted |
 | Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | pending | not run | not run | tone | extracted |
 | Bias cell output current into the first OTA's mirror after the supply ramp | >= 4.4 <= 6.1 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | pending | pending | pending | ota2_ac | schematic |
-| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | pending | pending | pending | wake | extracted |
-| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | pending | pending | pending | wake | extracted |
-| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | pending | pending | pending | wake | extracted |
+| Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 56.1 | 55.2 | 54.3 | ota2_ac | schematic |
+| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | stopped | 0.000204 | stopped | wake | extracted |
+| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | stopped | 2.45 | stopped | wake | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | stopped | 0.0822 | stopped | wake | extracted |
 | First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | 9.63 | ota1_noise | schematic |
 | First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
 | First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
