@@ -68,9 +68,9 @@ with a timestep too small.
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
 | Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
 | Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | pending | pending | pending | top | extracted |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00859 | 0.00859 | pending | top | extracted |
 | Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | pending | not run | not run | tone | extracted |
-| Power from the supply and the references, converting | <= 500 uW | pending | not run | not run | top | extracted |
+| Power from the supply and the references, converting | <= 500 uW | 421.9 | not run | not run | top | extracted |
 
 The model's rows (SNDR, calibrated offset, agreement), the logic's rows and the flow's rows are later work and
 stand in `signoff/pending`. Power is judged at tt, as the specification states it; the top bench prints it at the
@@ -217,7 +217,8 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit d4bd538 (`.ci/run` on a clean clone, eight cores) started at 04:27. When this README was written its top benches were still running, so the wall time is not known here. The three top
+The CI run of commit d4bd538 (`.ci/run` on a clean clone, eight cores) started at 04:27. When this README was written, at 06:00, its fast_hot top bench and its tone bench were still running, and the
+resonator fault was still to come, so the wall time is not known here; `.ci/run` prints it at the end. The three top
 benches (about 500 cycles with the co-simulated logic, one core each) and the tone bench (577 cycles) set its
 length; the int1_offset and comparator_offset benches add 20 mismatch samples each, and the resonator fault runs
 its bench again on a patched copy after the rows. The previous CI run took about 100 minutes. The issue's aim of
