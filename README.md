@@ -217,13 +217,13 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit d4bd538 (`.ci/run` on a clean clone, eight cores) started at 04:27. When this README was written, at 06:00, its fast_hot top bench and its tone bench were still running, and the
-resonator fault was still to come, so the wall time is not known here; `.ci/run` prints it at the end. The three top
-benches (about 500 cycles with the co-simulated logic, one core each) and the tone bench (577 cycles) set its
-length; the int1_offset and comparator_offset benches add 20 mismatch samples each, and the resonator fault runs
-its bench again on a patched copy after the rows. The previous CI run took about 100 minutes. The issue's aim of
-45 minutes is not met; the long benches are the place to cut, and the design notes record what the solver settings
-gave.
+The CI run of commit d4bd538 (`.ci/run` on a clean clone, eight cores) started at 04:27. When this README was
+written, at 06:00, its fast_hot top bench and its tone bench were still running, and the resonator fault was still
+to come, so the wall time is not known here; `.ci/run` prints it at the end. The three top benches (about 500
+cycles with the co-simulated logic, one core each) and the tone bench (577 cycles) set its length. The int1_offset
+and comparator_offset benches add 20 mismatch samples each, and the resonator fault runs its bench again on a
+patched copy after the rows. The previous CI run took about 100 minutes. The issue's aim of 45 minutes is not met.
+The long benches are the place to cut, and the design notes record what the solver settings gave.
 
 ## Open items
 
