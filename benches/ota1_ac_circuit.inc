@@ -99,8 +99,6 @@ xcsw inpsw innsw outpsw outnsw vcmb ibsw p1 p1b p2 p2b lo lo lo lo hi2 vdda vss 
 xnsw outpsw outnsw side intload
 xdsw outpsw outnsw inpsw innsw xcsw.vbcm xcsw.cms vcmb dcloop sw=0.5
 
-* A 1e12 Ohm shunt on every node helps the operating point converge with the bias cell, where
-* gmin and source stepping fail. It is far above every impedance in the measured band.
 * Starting guesses for the operating point. At slow_cold gmin and source stepping fail on the
 * OTA with its bias cell without them; they are the converged values of one run, supply-relative
 * where a node follows the supply.
@@ -129,5 +127,7 @@ xdsw outpsw outnsw inpsw innsw xcsw.vbcm xcsw.cms vcmb dcloop sw=0.5
 .nodeset v(outp0)=0.6 v(outn0)=0.6 v(inp0)=0.3 v(inn0)=0.3 v(outp16)=0.6 v(outn16)=0.6 v(inp16)=0.3 v(inn16)=0.3
 .nodeset v(outp31)=0.6 v(outn31)=0.6 v(inp31)=0.3 v(inn31)=0.3 v(outpsw)=0.6 v(outnsw)=0.6 v(inpsw)=0.3 v(innsw)=0.3
 
+* A 1e12 Ohm shunt on every node helps the operating point converge with the bias cell, where
+* gmin and source stepping fail. It is far above every impedance in the measured band.
 .option rshunt=1e12
 
