@@ -6,7 +6,7 @@ RTL    := rtl/offset_cal.sv rtl/offset_cal_cosim.sv
 
 .PHONY: all cosim unit signoff test conversion reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 crossings install clean
 
-all: cosim gds
+all: cosim gds merged
 
 include layout/layout.mk
 
@@ -26,7 +26,7 @@ unit:
 # every configuration in signoff/ side by side, each log printed whole once all have finished
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: cosim gds
+signoff: cosim gds merged
 	mkdir -p build/logs
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -43,7 +43,7 @@ signoff: cosim gds
 test: unit signoff
 
 # main job: a conversion at typical, with its bitstream plot
-conversion: cosim
+conversion: cosim gds merged
 	signoff sim signoff/modulator.toml tone --corner tt --out build/conversion
 	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/tone/tt/tone_trace build/conversion/conversion.png
 
@@ -59,13 +59,13 @@ reviews:
 
 # records too long for CI, in reviews/records.toml: chgtol against the default at each corner, and the
 # full-period tone at tt with 10 ohm and with 20 ohm references (make -j2 tone-record runs both at once)
-solver-check: cosim
+solver-check: cosim gds merged
 	for corner in $(CORNERS); do \
 		signoff sim reviews/records.toml chgtol --corner $$corner --out build/records/chgtol-$$corner || exit 1; \
 	done
 
 # the top bench's circuit with trtol forced to 1 by XSPICE and set back to 7, bits and y1 compared
-xtrtol-check: cosim
+xtrtol-check: cosim gds merged
 	for corner in $(CORNERS); do for bench in xtrtol_base xtrtol_fast; do \
 		signoff sim reviews/records.toml $$bench --corner $$corner --out build/records/$$bench-$$corner || exit 1; \
 	done; \
@@ -76,7 +76,7 @@ xtrtol-check: cosim
 
 tone-record: tone-period tone-ref20
 
-tone-period tone-ref20: cosim
+tone-period tone-ref20: cosim gds merged
 	signoff sim reviews/records.toml $(subst -,_,$@) --corner tt --out build/records/$@-tt
 
 records: solver-check xtrtol-check tone-record
@@ -85,7 +85,7 @@ records: solver-check xtrtol-check tone-record
 CROSSING_BENCHES := ota1_ac ota1_loop int1_step int1_plate ota2_ac ota2_loop comparator dac clock bias_start
 CROSSINGS        := ff_hot_low ss_passive_fast ff_passive_slow
 
-crossings: cosim
+crossings: cosim gds merged
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 		xargs -P 2 -n 2 sh -c 'signoff sim reviews/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \

@@ -4,14 +4,18 @@
 .include $ROOT/netlists/modulator.sp
 .include $ROOT/benches/tone_circuit.inc
 
-* references through their source resistance
+* references through their source resistance, with 1 nF decoupling at each pin
 vrp vrp 0 pwl(0 0 {ramp} {vrefp})
 rrp vrp vrefp 10
+cdp vrefp 0 1n
 vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
+cdn vrefn 0 1n
 
-* chgtol stays at its default: with 1e-13 the full-period record stopped with timestep too
-* small at 131 us, and the same happened with the references through 20 ohm
+* chgtol=5e-14 cuts the Newton iterations by about a quarter; make solver-check compares
+* it with the default on the bits and y1 at each corner (1e-13 stopped this deck with a
+* timestep too small a few nanoseconds after a clock edge)
+.options chgtol=5e-14
 
 * 64 start cycles and 512 more
 .tran 2n {t_clock + 577 * 200n}

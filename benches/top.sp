@@ -6,6 +6,10 @@
 .include $ROOT/benches/top_circuit.inc
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/offset_cal_cosim"]
 
+* chgtol=5e-14 cuts the Newton iterations by about a quarter; make solver-check compares
+* it with the default on the bits and y1 at each corner (1e-13 stopped this deck with a
+* timestep too small a few nanoseconds after a clock edge)
+.options chgtol=5e-14
 .tran 2n {t_done + 53u}
 .save v(p2) v(q) v(done) v(short) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vsup) i(vrp) i(vrn)
 + v(vrefp) v(vrefn)
@@ -13,8 +17,7 @@
 .control
 * ngspice forces trtol to 1 once a deck holds XSPICE devices, which doubled the
 * time points of this bench. We set it back to the default of 7, checked on the
-* bits and y1 against the forced value. With chgtol=1e-13 as well the run stopped
-* with a timestep too small, so chgtol stays at its default here.
+* bits and y1 against the forced value (make xtrtol-check).
 set xtrtol=7
 run
 

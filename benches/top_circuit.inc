@@ -9,6 +9,10 @@ vrp vrp 0 pwl(0 0 {ramp} {vrefp})
 rrp vrp vrefp 10
 vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
+* 1 nF decoupling at each reference pin; with 100 fF alone the 10 ohm feed left a
+* picosecond pole on which the solver stopped (timestep too small)
+cdp vrefp 0 1n
+cdn vrefn 0 1n
 
 * 5 MHz clock, 1 ns edges
 vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)

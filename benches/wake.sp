@@ -3,10 +3,8 @@
 .include $ROOT/netlists/int2.sp
 .include $ROOT/netlists/modulator.sp
 
-* Without chgtol=1e-13 the slow_cold run stops with timestep too small on vrefp at 29 us;
-* with it, it runs through.
-.options chgtol=1e-13
-
+* chgtol stays at its default: with 1e-13 the whole-modulator benches stopped with a
+* timestep too small a few nanoseconds after clock edges
 
 .param ramp=2u t_clock=2.5u cycle=200n cycles=160
 .param t_stop={t_clock + cycles * cycle + 20n}
@@ -18,8 +16,10 @@ rrp vrp vrefp 10
 vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
 
-* vrefp wire estimate, as the modulator netlist carries for vrefn
-cwrp vrefp 0 100f
+* 1 nF decoupling at each reference pin: with 100 fF alone the 10 ohm feed left a 1 ps
+* pole that stopped the solver on vrefp (timestep too small)
+cdp vrefp 0 1n
+cdn vrefn 0 1n
 
 * 5 MHz clock, 1 ns edges
 vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)

@@ -198,7 +198,9 @@ XSPICE forced trtol to 1 in the whole-modulator bench (top, tt)
    ngspice sets trtol to 1 in any deck that holds an XSPICE device, here the d_cosim instance of the calibration
    logic. Over 102 cycles the top circuit took 72,523 time points with the logic in and 20,580 with trtol set back
    to 7 by set xtrtol=7, with Icarus and Verilator images alike. The top bench now sets xtrtol=7. Over 65 cycles at
-   tt the two settings gave the same bits and y1 within 0.98 uV (make xtrtol-check).
+   tt the two settings gave the same bits and y1 within 0.98 uV (make xtrtol-check). With trtol at 7 the logic
+   costs nothing measurable: the first 37 cycles of the top circuit at tt took 110,388 Newton iterations with the
+   co-simulated logic and its bridges, and 110,423 with the trim and short lines held by sources (hand runs).
 
 Timestep too small with chgtol=1e-13 (top, tone records, tt)
    Over 30 cycles chgtol=1e-13 cut the Newton iterations by 36 % at tt with the same bits at the three corners and
@@ -211,6 +213,47 @@ Timestep too small with chgtol=1e-13 (top, tone records, tt)
    rows have no value there and stand open. Neither setting is safe for every deck here. The reference node's
    stiffness (10 ohm and 100 fF against the DAC's switched charge) is the likely place to look, and it is not
    resolved yet.
+
+Extracted first OTA simulated finger by finger (every bench on the drawn first integrator)
+   Magic writes each finger as its own device, so the extracted first OTA held 321 MOSFETs against the schematic's
+   30 instances, and sc1 56 against 36. Model evaluation is most of a transient's cost, so a cycle of one extracted
+   integrator cost about 8 s of one core in the CI run of commit d4bd538 (trim: four copies, 60 cycles, 33 minutes).
+   The benches now simulate Magic's extraction with the fingers that share drain and source (either way round),
+   gate, bulk, model, width and length merged into one device with m (scripts/merge_fingers.py, make merged); all
+   913 wiring capacitors of ota1 and 445 of sc1 stay, and the sign-off's LVS matches the merged netlist against
+   the schematic. The first 10 cycles of int1_step at tt took 322 s on the finger-by-finger netlist and 139 s on
+   the merged one, with 36,974 and 37,628 Newton iterations (hand runs on a loaded machine), and int1_settling read
+   61.64 ns against 61.7 before. The kit's mismatch draws the threshold and mobility with a sigma over
+   sqrt(m w l), so a merged device keeps their spread; its 4 nm width draw is taken once for the device instead
+   of once a finger, a 0.08 % width error on a 5 um finger.
+
+Timestep too small on reference, input and clock pins (wake, tone, top)
+   A pin fed from a source through 10 to 100 ohm with only femtofarads on it has a picosecond pole. The wake-up
+   bench stopped on vrefp (tt at 30.0 us, fast_hot at 12.8 us, with chgtol=1e-13), and with chgtol=1e-13 the tone
+   bench stopped on vinp at 4.2 us. The references now have 1 nF of decoupling at their pins in every
+   whole-modulator bench, and the modulator netlist carries wire estimates on its pins (200 fF on each input, 100
+   fF on vrefp, 50 fF on clk, 10 fF on each logic line). With the decoupling the wake-up bench ran through at all
+   three corners on the default chgtol, and it keeps the default.
+
+chgtol=1e-13 stopped the long whole-modulator runs a few nanoseconds after clock edges (top, tone, tt and fast_hot)
+   chgtol=1e-13 stopped the top bench at 12.4 us (tt) and 17.2 us (fast_hot) with the cause unrecorded, and with
+   the pins' wire estimates in, at 9.3 us (tt), while the tone bench stopped on clk at 18.0 us; trtol=10 stopped the top circuit at 7.7 us, a 1 aF
+   shunt capacitor on every node (cshunt) at 4.8 us, and rshunt=1e12 did not help either. Every stop falls at
+   a clock edge or about 2.5 ns after one. The default chgtol is not safe either: the top bench on it stopped at
+   82.7 us of 102.8 at tt. chgtol=5e-14 ran the whole top bench (29 minutes, density error 0.0047) and the whole
+   tone bench (33 minutes, 93.1 dB) at tt, with 28 % fewer Newton iterations than the default over the first 37
+   cycles, so the top and tone benches take it (make solver-check compares it with the default on the bits and
+   y1). The simulations are deterministic, so a deck that ran through at a corner runs through again; a change
+   to any circuit can move the stop points, and the cause inside the models is not found.
+   On the one-integrator benches chgtol=1e-13 cut the iterations by 31 % at tt with the same figures (int1_step
+   61.74 ns against 61.64 ns, resonator 1.056 against 1.06, trim_span 19.28 mV against 19.3 mV, two mismatch
+   samples of int1_offset equal to 0.1 uV), but it was not run at the other corners, where the same stops may
+   lie, so those benches keep the default.
+   Later hand runs of the top circuit found the cause: the run that stopped at 4.8 us with chgtol=1e-13 ran
+   through 20 us once the kit's rppd resistors had ideal resistors in their place, and again with the rppd
+   model's self-heating switched on (sw_et=1). The likely cause is the model's thermal node, which each rppd
+   instance brings and which sw_et=0 leaves unloaded; that was not confirmed inside the model. The cells do not
+   carry sw_et=1 yet, and the function row at fast_hot stays open until a fix is run at every corner.
 
 A 0.2 ns print step made ngspice take 1,000 steps a cycle
    ngspice bounds its internal step by the print step. A 20-cycle whole-modulator run took 194 s with 0.2 ns and

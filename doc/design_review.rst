@@ -187,9 +187,11 @@ time), and the changed plan was read once more against the specification. The ro
      - The co-simulated top bench cost 1.5 times the tone bench per cycle, which with 650 cycles is beyond CI's
        45 minutes.
      - Breaks CI's time
-     - The co-simulation's cost was measured and cut, the top bench uses short waits (about 500 cycles), and the
-       128-cycle wake-up has its own plain bench.
-     - CI's wall time printed by ``.ci/run``; the design notes give the measurement
+     - The co-simulation's cost was measured and cut: XSPICE had forced trtol to 1 (now set back to 7), and over
+       37 cycles of the top circuit at tt the co-simulated logic and fixed trim sources then took 110,388 and
+       110,423 Newton iterations. The top bench uses short waits (about 500 cycles), the 128-cycle wake-up has its
+       own plain bench, and the extracted first integrator is simulated with its fingers merged.
+     - CI's wall time printed by ``.ci/run`` and recorded in the README; the design notes give the measurements
    * - 20
      - A bias ratio of 1.5 allows 3.33 uA at slow_cold, about 24.9 MHz of UGBW.
      - Risks ota1_ugbw at slow_cold

@@ -3,12 +3,20 @@
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS  := ota1 sc1
 
-.PHONY: gds layout-png
+.PHONY: gds merged layout-png
 
 gds: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
+# the simulated netlists: Magic's extraction (signoff extract) with parallel fingers merged, capacitors kept
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
 build/gds/%.gds: layout/int1.py cells/%.sp
 	$(LAYOUT_PYTHON) layout/int1.py $* $@
+
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+	signoff extract signoff/int1.toml $* -D merged=
+	mkdir -p $(dir $@)
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 layout-png: $(LAYOUT_CELLS:%=doc/int1_%_layout.png)
 

@@ -41,4 +41,16 @@ cw_vcm vcm vss 100f
 cw_vcmi vrefn vss 100f
 cw_q q vss 20f
 cw_qb qb vss 20f
+* wire load estimates of the pins: the input and reference runs from the chip's analog
+* front end, the clock and logic lines from the digital block
+cw_inp vinp vss 200f
+cw_inn vinn vss 200f
+cw_vrefp vrefp vss 100f
+cw_clk clk vss 50f
+cw_short short vss 10f
+cw_t0 trim0 vss 10f
+cw_t1 trim1 vss 10f
+cw_t2 trim2 vss 10f
+cw_t3 trim3 vss 10f
+cw_t4 trim4 vss 10f
 .ends modulator

@@ -4,15 +4,17 @@
 .include $ROOT/netlists/modulator.sp
 .include $ROOT/benches/tone_circuit.inc
 
-* references through their source resistance
+* references through their source resistance, with 1 nF decoupling at each pin
 vrp vrp 0 pwl(0 0 {ramp} {vrefp})
 rrp vrp vrefp 10
+cdp vrefp 0 1n
 vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
+cdn vrefn 0 1n
 
 * 64 start cycles, 297 to fill the sinc3 and one period of 1024 filtered samples
-* chgtol stays at its default: with 1e-13 the full-period record stopped with timestep too
-* small at 131 us, and the same happened with the references through 20 ohm
+* chgtol stays at its default: with 1e-13 the whole-modulator benches stopped with a
+* timestep too small a few nanoseconds after clock edges
 .tran 2n {t_clock + 1390 * 200n}
 .save v(p2) v(q)
 

@@ -13,8 +13,8 @@ rrn vrn vrefn 20
 cdn vrefn 0 1n
 
 * 64 start cycles, 297 to fill the sinc3 and one period of 1024 filtered samples
-* chgtol stays at its default: with 1e-13 and the 1 nF decoupling the run stopped with
-* timestep too small on the clock node at 3.5 us
+* chgtol stays at its default: with 1e-13 the whole-modulator benches stopped with a
+* timestep too small a few nanoseconds after clock edges
 .tran 2n {t_clock + 1390 * 200n}
 .save v(p2) v(q)
 
