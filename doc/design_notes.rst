@@ -255,6 +255,12 @@ chgtol=1e-13 stopped the long whole-modulator runs a few nanoseconds after clock
    instance brings and which sw_et=0 leaves unloaded; that was not confirmed inside the model. The cells do not
    carry sw_et=1 yet, and the function row at fast_hot stays open until a fix is run at every corner.
 
+Layout fault build failed once the merge was in it (pair_centroid, CI run of commit 30de688)
+   The layout fault rebuilt the merged netlists as well as the GDS, and signoff extract, which matches the
+   layout before it writes, refused the broken pair, so the fault's build failed instead of lvs catching it.
+   That fault now rebuilds the GDS alone, which the lvs check extracts; the circuit fault keeps both, since its
+   bench simulates the merged netlist.
+
 A 0.2 ns print step made ngspice take 1,000 steps a cycle
    ngspice bounds its internal step by the print step. A 20-cycle whole-modulator run took 194 s with 0.2 ns and
    92 s with 2 ns, so the long benches use 2 ns and leave the step to the truncation-error control.

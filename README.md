@@ -46,31 +46,31 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 ## Results
 
-Figures from the CI run of commit d4bd538 (`.ci/run` on a clean clone, which runs every configuration in
-`signoff/` side by side), the last change to circuits, benches and configurations, at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+Figures from the CI run of commit 30de688 (`.ci/run` on a clean clone, which runs every configuration in
+`signoff/` side by side; the last change to circuits and benches), at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
 (ff, 1.32 V, 70 C). The benches that hold the first integrator (ota1_ac, ota1_loop, int1_step, int1_plate,
 int1_offset, trim, resonator, wake, top and tone) simulate ota1 and sc1 from their extracted layout, capacitance
-only, and every other cell from its schematic; they are marked "extracted" below. The other benches run on
-schematics. The noise figures are estimates from .noise on the schematic. "pending" marks a figure that the run had
-not printed when this README was written (see the simulation-time section), and "stopped" one whose bench ended
-with a timestep too small.
+only, with Magic's parallel fingers merged into one device each (`make merged`, scripts/merge_fingers.py), and
+every other cell from its schematic; they are marked "extracted" below. The other benches run on
+schematics. The noise figures are estimates from .noise on the schematic. "stopped" marks a figure whose bench
+ended with a timestep too small, and "not run" a corner at which no row asks for the bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | First OTA DC gain | >= 60 dB | 74.7 | 74.6 | 70.5 | ota1_ac | extracted |
 | First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.7 | 32.6 | 34.8 | ota1_ac | extracted |
-| First integrator differential loop phase margin | >= 45 deg | 51.0 | 50.9 | 49.6 | ota1_loop | extracted |
-| First OTA output common-mode loop phase margin | >= 45 deg | 100.6 | 101.4 | 100.8 | ota1_loop | extracted |
-| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.7 | 74.4 | 55.2 | int1_step | extracted |
+| First integrator differential loop phase margin | >= 45 deg | 51.0 | 51.0 | 49.5 | ota1_loop | extracted |
+| First OTA output common-mode loop phase margin | >= 45 deg | 100.5 | 101.3 | 100.7 | ota1_loop | extracted |
+| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.6 | 74.4 | 55.2 | int1_step | extracted |
 | Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.3 | 17.2 | 22.4 | trim | extracted |
 | Second integrator differential loop phase margin | >= 45 deg | 65.9 | 67.3 | 64.8 | ota2_loop | schematic |
 | Second OTA common-mode loop phase margin | >= 45 deg | 87.5 | 87.6 | 87.5 | ota2_loop | schematic |
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
 | Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
 | Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00859 | 0.00859 | pending | top | extracted |
-| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | pending | not run | not run | tone | extracted |
-| Power from the supply and the references, converting | <= 500 uW | 421.9 | not run | not run | top | extracted |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00469 | 0.00859 | stopped | top | extracted |
+| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 93.1 | not run | not run | tone | extracted |
+| Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | not run | top | extracted |
 
 The model's rows (SNDR, calibrated offset, agreement), the logic's rows and the flow's rows are later work and
 stand in `signoff/pending`. Power is judged at tt, as the specification states it; the top bench prints it at the
@@ -82,12 +82,12 @@ The first OTA's own rows and the project's own rows, from the same run:
 |---|---|---|---|---|---|---|
 | Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.06 | 1.05 | 1.06 | resonator | extracted |
 | Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000517 | 0.00384 | 0.000249 | int1_plate | extracted |
-| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | pending | not run | not run | tone | extracted |
+| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0013 | not run | not run | tone | extracted |
 | Bias cell output current into the first OTA's mirror after the supply ramp | >= 4.4 <= 6.1 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
 | Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 56.1 | 55.2 | 54.3 | ota2_ac | schematic |
-| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | stopped | 0.000204 | stopped | wake | extracted |
-| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | stopped | 2.45 | stopped | wake | extracted |
-| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | stopped | 0.0822 | stopped | wake | extracted |
+| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 3.4e-05 | 0.000238 | 0.000238 | wake | extracted |
+| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.162 | 2.46 | 2.14 | wake | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.128 | 0.0662 | 0.324 | wake | extracted |
 | First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | 9.63 | ota1_noise | schematic |
 | First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
 | First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
@@ -122,9 +122,9 @@ mismatch samples at tt in the CI run.
 
 | Figure (20 samples, tt) | Value | Row |
 |---|---|---|
-| First integrator offset at the modulator input, trim at 16, sigma (mean) | 0.39 mV (0.57 mV) | int1_offset_sigma, printed |
+| First integrator offset at the modulator input, trim at 16, sigma (mean) | 0.35 mV (0.54 mV) | int1_offset_sigma, printed |
 | Trim range left beyond the offset at the nearer end, worst sample | 14.8 LSB (limit >= 2) | trim_cover |
-| Smallest trim bit step, worst sample (LSB step, MSB step 19.1 to 19.3 mV) | 1.18 mV (limit > 0) | trim_monotonic |
+| Smallest trim bit step, worst sample (LSB step, MSB step 19.1 to 19.3 mV) | 1.17 mV (limit > 0) | trim_monotonic |
 | Comparator input offset, sigma (mean) | 4.1 mV (-0.31 mV), in 0.5 mV steps of the ramp | comparator_offset_sigma, printed |
 
 The sigmas here are the sample standard deviations of the 20 values that the run's samples printed. These offsets
@@ -138,18 +138,19 @@ a second harmonic at -48 dBc, added to ideal bits, passed it), and before the am
 gain error either. It does show a broken loop, idle tones and noise, and the tone_amplitude row now holds the fitted amplitude within 2 % of the ideal
 0.8 x 10^(-2/20) times the sinc3 gain at the tone.
 
-The full-period record (`make tone-record`) takes about 1,400 cycles with an FFT over whole periods, at 10 ohm and
-at 20 ohm with 1 nF at the reference pins. Neither has a result yet. Three runs this session stopped or ran out of
-time:
+The full-period record (`make -j2 tone-record`, reviews/records.toml) converts 1,390 cycles at tt with the trim at
+5'b10000 and takes an FFT over one whole period of 1,024 filtered samples. Both cases ran on the circuits of commit
+30de688 (the first integrator extracted, fingers merged, references with 1 nF at their pins, default chgtol),
+side by side with other runs, from 09:03 to about 11:00:
 
-| Run | Design | Outcome |
-|---|---|---|
-| 10 ohm, chgtol=1e-13 | OTA of attempt 2 (commit f23bce2) | stopped with timestep too small at 131 us of 280 us |
-| 20 ohm and 1 nF, chgtol=1e-13 | same | stopped with timestep too small at 3.5 us, on the clock node |
-| 20 ohm and 1 nF, default chgtol | same | not finished after its 180-minute limit, on a machine loaded with eight other runs |
+| References | SNDR | Second harmonic | Third harmonic |
+|---|---|---|---|
+| 10 ohm and 1 nF | 90.7 dB | -91.36 dBc | -93.66 dBc |
+| 20 ohm and 1 nF, the datasheet's largest source resistance | 89.9 dB | -91.01 dBc | -98.91 dBc |
 
-A fourth, at 10 ohm on this commit's OTA, was stopped after an hour to free the cores for the CI run. The records
-now have 300 minutes each and keep the default chgtol; the harmonics of both stay to be recorded.
+The transient is noiseless, so these SNDR figures show quantization, settling and distortion only; the noise
+budget below adds the rest. Earlier attempts, on the OTA of attempt 2, stopped with a timestep too small (131 us at
+10 ohm, 3.5 us at 20 ohm, both with chgtol=1e-13) or ran out of time (180 minutes); the design notes say why.
 
 ### Crossings
 
@@ -209,7 +210,7 @@ Longer records are make targets outside CI, with their configurations in `review
 | `benches/` | ngspice benches, each printing its figures as `name = value` |
 | `layout/` | The drawing script of ota1 and sc1, its make rules and the picture script |
 | `rtl/` | Calibration logic (`offset_cal.sv`) and its co-simulation shell |
-| `scripts/` | Bitstream measurement (density, sinc3, sine fit, whole-period spectrum, solver comparison) and the conversion plot |
+| `scripts/` | Bitstream measurement (density, sinc3, sine fit, whole-period spectrum, solver comparison), the conversion plot, and the merge of parallel fingers in the extracted netlists |
 | `signoff/` | Sign-off configurations, the locked limits and the list of open items |
 | `reviews/` | Configurations and decks of the records outside CI, and the records of the first OTA's noise attempts |
 | `doc/` | Design review table, design notes, crossings and pictures |
@@ -217,16 +218,21 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit d4bd538 (`.ci/run` on a clean clone, eight cores) started at 04:27. When this README was
-written, at 06:00, its fast_hot top bench and its tone bench were still running, and the resonator fault was still
-to come, so the wall time is not known here; `.ci/run` prints it at the end. The three top benches (about 500
-cycles with the co-simulated logic, one core each) and the tone bench (577 cycles) set its length. The int1_offset
-and comparator_offset benches add 20 mismatch samples each, and the resonator fault runs its bench again on a
-patched copy after the rows. The previous CI run took about 100 minutes. The issue's aim of 45 minutes is not met.
-The long benches are the place to cut, and the design notes record what the solver settings gave.
+The CI run of commit 30de688 (`.ci/run` on a clean clone, on this machine's eight cores) spent 47 minutes in
+the sign-off (11:35 to 12:22), over the 45-minute limit. That run failed on the layout fault's build, mended in the
+next commit (design notes), so it printed no wall time of its own; the other two configurations ended OPEN. The top bench
+(about 500 cycles with the co-simulated logic) and the tone bench (577 cycles) are the longest runs, about 30
+minutes of one core each, and they set the length with the resonator fault that runs after the rows. Two
+changes brought the run down from more than 120 minutes (commit d4bd538, stopped by CI): the extracted first OTA
+and sc1 are simulated with their parallel fingers merged (321 and 56 MOSFETs into 65 and 36, every wiring
+capacitor kept), which more than halved the cost of an extracted integrator; the top and tone benches take
+chgtol=5e-14, which cut their Newton iterations by 28 % (make solver-check: the same bits and y1 within 1.2 to
+4.3 uV over 30 cycles at each corner). The benches already wrote only the traces that their scripts read. The
+design notes give the measurements.
 
 ## Open items
 
 The real-number model, the OpenROAD flow of the calibration logic, two of the four planted faults and the datasheet
-are later work. They, the first OTA's two noise rows, the wake rows at tt and fast_hot (the bench stops on a
-timestep there) and three crossing misses are listed with their reasons in `signoff/pending`.
+are later work. They, the first OTA's two noise rows, the function row at fast_hot (the top bench stops there with
+a timestep too small; see the design notes) and three crossing misses are listed with their reasons in
+`signoff/pending`.
