@@ -44,7 +44,7 @@ def parse_mos(line):
 
 def merge(lines):
     """The netlist's lines with parallel fingers merged, in the order of each group's first finger."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         mos = parse_mos(line)
         if mos is None:
@@ -55,7 +55,6 @@ def merge(lines):
         key = (frozenset((d, s)), g, b, model, rest)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(mos)
     text = []
