@@ -5,8 +5,11 @@
 * the supply is regulated on the chip, so it is fed without a series resistance
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 
+* 5 MHz clock, 1 ns edges, from an on-chip clock buffer of about 500 ohm output resistance:
+* with 50 ohm into the pin's 50 fF the 2.5 ps pole stopped the solver 0.46 ns into a rising
+* edge (timestep too small); 500 ohm puts it at 25 ps, well inside the 1 ns edge
 vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)
-rck ck clk 50
+rck ck clk 500
 
 * common mode ramps with the supply, the tone starts with the clock
 vcmin cmin 0 pwl(0 0 {ramp} 0.6)

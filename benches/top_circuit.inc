@@ -14,9 +14,11 @@ rrn vrn vrefn 10
 cdp vrefp 0 1n
 cdn vrefn 0 1n
 
-* 5 MHz clock, 1 ns edges
+* 5 MHz clock, 1 ns edges, from an on-chip clock buffer of about 500 ohm output resistance:
+* with 50 ohm into the pin's 50 fF the 2.5 ps pole stopped the solver 0.46 ns into a rising
+* edge (timestep too small); 500 ohm puts it at 25 ps, well inside the 1 ns edge
 vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)
-rck ck clk 50
+rck ck clk 500
 
 * -6 dBFS dc: +0.3 V differential about 0.6 V, ideal density 0.70
 vip vip 0 pwl(0 0 {ramp} 0.75)

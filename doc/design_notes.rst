@@ -249,11 +249,27 @@ chgtol=1e-13 stopped the long whole-modulator runs a few nanoseconds after clock
    61.74 ns against 61.64 ns, resonator 1.056 against 1.06, trim_span 19.28 mV against 19.3 mV, two mismatch
    samples of int1_offset equal to 0.1 uV), but it was not run at the other corners, where the same stops may
    lie, so those benches keep the default.
-   Later hand runs of the top circuit found the cause: the run that stopped at 4.8 us with chgtol=1e-13 ran
-   through 20 us once the kit's rppd resistors had ideal resistors in their place, and again with the rppd
-   model's self-heating switched on (sw_et=1). The likely cause is the model's thermal node, which each rppd
-   instance brings and which sw_et=0 leaves unloaded; that was not confirmed inside the model. The cells do not
-   carry sw_et=1 yet, and the function row at fast_hot stays open until a fix is run at every corner.
+   Later hand runs pointed at the kit's rppd model: a run that stopped at 4.8 us with chgtol=1e-13 ran through
+   20 us with ideal resistors in place of the rppd instances, and again with the model's self-heating switched
+   on (sw_et=1). That was one sample of each, and it did not hold (next entry).
+
+Timestep too small 0.46 ns into a rising clock edge (top, every corner)
+   With sw_et=1 on every rppd instance of the cells and of the merged extraction, the top bench stopped at
+   98.7 us (tt), 8.3 us (slow_cold) and 15.9 us (fast_hot), where chgtol=5e-14 alone had run through at tt and
+   slow_cold, so sw_et=1 was taken out again. Every one of these stops reads "cause unrecorded" with the step cut
+   to 2.5e-21 s, an eighth of the smallest step: Newton fails at the smallest step, so no step size rescues the point. Each
+   stop fell about 0.46 ns into a rising clock edge; the slow_cold run with every point written showed the clock
+   pin at 0.49 V there, crossing the clock generator's input inverter, and p2 not yet moving. itl4=40 and
+   itl4=100 stopped at the same instant, and set ngdebug printed nothing more. The clock reached the pin through
+   50 ohm into its 50 fF wire estimate, a 2.5 ps pole. With 500 fF on the pin, the slow_cold and fast_hot runs
+   went past their stop points (12 us and 17 us, hand runs). The whole-modulator benches (top, tone, wake) now
+   take the clock from 500 ohm, the output resistance of an on-chip clock buffer, a 25 ps pole inside the 1 ns
+   edge. With it the top bench ran through at all three corners (density error 0.00469, 0.00859, 0.0125), the
+   tone bench at tt (93.1 dB, amplitude ratio 1.0013) and the wake-up bench at all three corners (the same
+   figures as before to 0.01 mV), all with chgtol=5e-14 (hand runs of signoff sim, build/lead). With the same
+   clock, chgtol=1e-13 stopped the top bench at tt at 16.1 us, again 0.6 ns into a rising edge, and ran through
+   at slow_cold, at fast_hot and in the tone bench (93.1 dB in 10 % less time), so the benches keep 5e-14. The
+   cause inside the simulator is not found; the claim is only that these seven runs went through.
 
 Layout fault build failed once the merge was in it (pair_centroid, CI run of commit 30de688)
    The layout fault rebuilt the merged netlists as well as the GDS, and signoff extract, which matches the
@@ -264,3 +280,12 @@ Layout fault build failed once the merge was in it (pair_centroid, CI run of com
 A 0.2 ns print step made ngspice take 1,000 steps a cycle
    ngspice bounds its internal step by the print step. A 20-cycle whole-modulator run took 194 s with 0.2 ns and
    92 s with 2 ns, so the long benches use 2 ns and leave the step to the truncation-error control.
+
+Whole sign-off longer than 45 minutes (CI runs of commits 30de688 and 5444eb4)
+   The CI run of commit 5444eb4 took 54 minutes: the tone bench (about 32
+   minutes) could start only once the first integrator's step benches had freed a place, about 7 minutes in,
+   and the resonator fault ran after every bench of the configuration (8 minutes). The resonator bench, its row
+   and its circuit fault moved to the first integrator's own configuration (signoff/int1.toml; the capacitor
+   it checks is in sc1), whose benches finish early, so the fault now runs beside the whole-modulator benches.
+   The resonator bench reads y1 over cycles 30 to 50, as the trim bench does, instead of 30 to 70, and stops
+   at 12.3 us instead of 16.3 us.
