@@ -190,7 +190,8 @@ time), and the changed plan was read once more against the specification. The ro
      - The co-simulation's cost was measured and cut: XSPICE had forced trtol to 1 (now set back to 7), and over
        37 cycles of the top circuit at tt the co-simulated logic and fixed trim sources then took 110,388 and
        110,423 Newton iterations. The top bench uses short waits (about 500 cycles), the 128-cycle wake-up has its
-       own plain bench, and the extracted first integrator is simulated with its fingers merged.
+       own plain bench, and the extracted first integrator is simulated with its fingers merged. The resonator
+       bench and its circuit fault run in the first integrator's configuration, beside the long benches.
      - CI's wall time printed by ``.ci/run`` and recorded in the README; the design notes give the measurements
    * - 20
      - A bias ratio of 1.5 allows 3.33 uA at slow_cold, about 24.9 MHz of UGBW.

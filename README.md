@@ -141,7 +141,8 @@ gain error either. It does show a broken loop, idle tones and noise, and the ton
 The full-period record (`make -j2 tone-record`, reviews/records.toml) converts 1,390 cycles at tt with the trim at
 5'b10000 and takes an FFT over one whole period of 1,024 filtered samples. Both cases ran on the circuits of commit
 30de688 (the first integrator extracted, fingers merged, references with 1 nF at their pins, default chgtol),
-side by side with other runs, from 09:03 to about 11:00:
+side by side with other runs, from 09:03 to about 11:00, with the clock fed through 50 ohm; the benches have
+since taken it from 500 ohm (design notes), and the records were not run again:
 
 | References | SNDR | Second harmonic | Third harmonic |
 |---|---|---|---|
@@ -166,7 +167,7 @@ They are listed in `signoff/pending`; every figure of that run is in doc/crossin
 | vdd, vss | supply, 1.08 to 1.32 V |
 | vinp, vinn | differential input, +/-0.6 V full scale about 0.6 V |
 | vrefp, vrefn | 0.9 V and 0.3 V references from the bench; vrefn is also the OTAs' input common mode |
-| clk | 5 MHz clock, 50 % duty |
+| clk | 5 MHz clock, 50 % duty; the benches feed it from 500 ohm, an on-chip clock buffer |
 | trim0 to trim4, short | from the calibration logic, each buffered by two inverters so that the pins keep its polarity |
 | q, qb | bitstream, changes after the fall of p2 |
 | p2 | the transfer phase, which clocks the calibration logic |
