@@ -23,18 +23,14 @@ $(COSIM): $(RTL)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/ side by side, each log printed whole once all have finished; the
-# modulator's configuration holds the longest chain (the step benches, then the tone bench), so the others
-# run at a lower priority in the gaps that it leaves
+# every configuration in signoff/ side by side, each log printed whole once all have finished
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: cosim gds merged
 	mkdir -p build/logs
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in modulator) level=0 ;; *) level=10 ;; esac; \
-		( nice -n $$level signoff run $$config > build/logs/signoff-$$name.log 2>&1; \
-		  echo $$? > build/logs/signoff-$$name.status ) & \
+		( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait; \
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \

@@ -289,3 +289,11 @@ Whole sign-off longer than 45 minutes (CI runs of commits 30de688 and 5444eb4)
    it checks is in sc1), whose benches finish early, so the fault now runs beside the whole-modulator benches.
    The resonator bench reads y1 over cycles 30 to 50, as the trim bench does, instead of 30 to 70, and stops
    at 12.3 us instead of 16.3 us.
+   The CI run of commit a29b940 was stopped by hand at 44 minutes with the first integrator's configuration
+   passed and the tone bench, which had started 10 minutes in, still running: the resonator runs had slowed the
+   step benches that free the tone bench's place. Commit 22e3226 then ran the other configurations at a lower
+   priority (nice 10). Its CI run failed: the modulator's eight runs took the cores for most of the hour, the
+   three resonator runs got too little of them and passed their 40-minute time-out without a value, and the
+   modulator's configuration itself took 55 minutes. The priority was taken out again; the whole run stays over
+   45 minutes and the CI time is still open.
+

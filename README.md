@@ -46,14 +46,19 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 ## Results
 
-Figures from the CI run of commit 30de688 (`.ci/run` on a clean clone, which runs every configuration in
-`signoff/` side by side; the last change to circuits and benches), at the corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+Figures from the CI run of commit 22e3226 (`.ci/run` on a clean clone, which runs every configuration in
+`signoff/` side by side; its circuits and benches are those of commit a29b940 and of the commit after it), at the
+corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
 (ff, 1.32 V, 70 C). The benches that hold the first integrator (ota1_ac, ota1_loop, int1_step, int1_plate,
 int1_offset, trim, resonator, wake, top and tone) simulate ota1 and sc1 from their extracted layout, capacitance
 only, with Magic's parallel fingers merged into one device each (`make merged`, scripts/merge_fingers.py), and
 every other cell from its schematic; they are marked "extracted" below. The other benches run on
 schematics. The noise figures are estimates from .noise on the schematic. "stopped" marks a figure whose bench
-ended with a timestep too small, and "not run" a corner at which no row asks for the bench.
+ended with a timestep too small, and "not run" a corner at which no row asks for the bench. The resonator row
+moved to the first integrator's configuration (signoff/int1.toml); its figures come from `signoff run
+signoff/int1.toml` on the files of commit a29b940 (16:49 to 17:03, PASS), because in the CI run of 22e3226 that
+configuration ran at a lower priority, which starved the resonator bench past its 40-minute time-out so that it gave
+no value; the next commit takes the priority back out (design notes).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -68,9 +73,9 @@ ended with a timestep too small, and "not run" a corner at which no row asks for
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
 | Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
 | Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00469 | 0.00859 | stopped | top | extracted |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00469 | 0.00859 | 0.0125 | top | extracted |
 | Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 93.1 | not run | not run | tone | extracted |
-| Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | not run | top | extracted |
+| Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | 559.4 | top | extracted |
 
 The model's rows (SNDR, calibrated offset, agreement), the logic's rows and the flow's rows are later work and
 stand in `signoff/pending`. Power is judged at tt, as the specification states it; the top bench prints it at the
@@ -80,14 +85,14 @@ The first OTA's own rows and the project's own rows, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.06 | 1.05 | 1.06 | resonator | extracted |
+| Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.06 | 1.05 | 1.07 | resonator (first integrator's configuration) | extracted |
 | Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000517 | 0.00384 | 0.000249 | int1_plate | extracted |
 | Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0013 | not run | not run | tone | extracted |
 | Bias cell output current into the first OTA's mirror after the supply ramp | >= 4.4 <= 6.1 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
 | Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 56.1 | 55.2 | 54.3 | ota2_ac | schematic |
 | Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 3.4e-05 | 0.000238 | 0.000238 | wake | extracted |
-| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.162 | 2.46 | 2.14 | wake | extracted |
-| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.128 | 0.0662 | 0.324 | wake | extracted |
+| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.16 | 2.47 | 2.13 | wake | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.101 | 0.0633 | 0.35 | wake | extracted |
 | First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | 9.63 | ota1_noise | schematic |
 | First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
 | First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
@@ -219,21 +224,22 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit 30de688 (`.ci/run` on a clean clone, on this machine's eight cores) spent 47 minutes in
-the sign-off (11:35 to 12:22), over the 45-minute limit. That run failed on the layout fault's build, mended in the
-next commit (design notes), so it printed no wall time of its own; the other two configurations ended OPEN. The top bench
-(about 500 cycles with the co-simulated logic) and the tone bench (577 cycles) are the longest runs, about 30
-minutes of one core each, and they set the length with the resonator fault that runs after the rows. Two
-changes brought the run down from more than 120 minutes (commit d4bd538, stopped by CI): the extracted first OTA
-and sc1 are simulated with their parallel fingers merged (321 and 56 MOSFETs into 65 and 36, every wiring
-capacitor kept), which more than halved the cost of an extracted integrator; the top and tone benches take
-chgtol=5e-14, which cut their Newton iterations by 28 % (make solver-check: the same bits and y1 within 1.2 to
-4.3 uV over 30 cycles at each corner). The benches already wrote only the traces that their scripts read. The
-design notes give the measurements.
+The CI run of commit 22e3226 (`.ci/run` on a clean clone, on this machine's eight cores, 17:55 to 18:52) spent 55
+minutes in the modulator's configuration, over the 45-minute limit, and failed on the first integrator's
+configuration (the resonator bench starved at a lower priority, above). The run before it, of commit a29b940
+without the priority, was stopped by hand at 44 minutes with the first integrator's configuration passed
+(resonator and both faults) and the modulator's top and tone benches still running. The top bench (about 500
+cycles with the co-simulated logic, at three corners) and the tone bench (577 cycles) are the longest runs, 30 to
+40 minutes of one core each when eight runs share the machine, and the tone bench starts only when the first
+integrator's step benches free a place, 7 to 10 minutes in. Earlier changes brought the run down from more than
+120 minutes (commit d4bd538): the extracted first OTA and sc1 are simulated with their parallel fingers merged
+(321 and 56 MOSFETs into 65 and 36, every wiring capacitor kept); the top and tone benches take chgtol=5e-14
+(make solver-check: the same bits and y1 within 1.2 to 4.3 uV over 30 cycles at each corner); the resonator bench
+and its fault run in the first integrator's configuration, beside the long benches, and read 20 cycles instead of
+40. The benches write only the traces that their scripts read. The design notes give the measurements.
 
 ## Open items
 
 The real-number model, the OpenROAD flow of the calibration logic, two of the four planted faults and the datasheet
-are later work. They, the first OTA's two noise rows, the function row at fast_hot (the top bench stops there with
-a timestep too small; see the design notes) and three crossing misses are listed with their reasons in
+are later work. They, the first OTA's two noise rows and three crossing misses are listed with their reasons in
 `signoff/pending`.
