@@ -43,14 +43,15 @@ xneg vcmn vcmn y1pb y1nb y2hn y2hp vcmn vrefn ibn dinc dind dab1 dab2 hi lo lo l
 xla y1pa y1na vcm vrefn daa3 daa4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 xlb y1pb y1nb vcmn vrefn dab3 dab4 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
-.tran 2n 12.3u uic
+.tran 2n 8.3u uic
 .save v(p1) v(y2hp) v(y2hn) v(y1pa) v(y1na) v(y1pb) v(y1nb)
 
 .control
 run
-* y1 at the end of the sampling phase, cycles 30 and 50 as in the trim bench, once the common mode has settled
-meas tran t_first when v(p1)=0.6 fall=30 td=2u
-meas tran t_last when v(p1)=0.6 fall=50 td=2u
+* y1 at the end of the sampling phase, cycles 10 and 30 as in the trim bench; over cycles 30
+* to 50 g_ratio read within 0.2 % of this at the three corners (design notes)
+meas tran t_first when v(p1)=0.6 fall=10 td=2u
+meas tran t_last when v(p1)=0.6 fall=30 td=2u
 foreach case a b
   let y = v(y1p$case) - v(y1n$case)
   meas tran y_first find y at=$&t_first

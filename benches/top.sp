@@ -10,6 +10,10 @@
 * it with the default on the bits and y1 at each corner (1e-13 stopped this deck with a
 * timestep too small a few nanoseconds after a clock edge)
 .options chgtol=5e-14
+* Sparse 1.3 in place of the configuration's KLU: this deck ran through at every corner on
+* Sparse with gear, and stopped with a timestep too small on KLU (tt, 42.1 us) and on KLU
+* with the trapezoidal rule (tt 6.7 us, fast_hot 9.4 us); see the design notes
+.options sparse
 .tran 2n {t_done + 53u}
 .save v(p2) v(q) v(done) v(short) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vsup) i(vrp) i(vrn)
 + v(vrefp) v(vrefn)

@@ -43,6 +43,11 @@ rtrim0 0 trim0 100
 
 xmod vinp vinn clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 short q qb p2 vdd 0 modulator
 
+* the trapezoidal rule in place of the configuration's gear takes about a sixth fewer time
+* points: over 40 cycles of the tone circuit at tt it gave the same bits and y1 within 4 uV,
+* and this deck ran through at the three corners with the same figures to 0.03 mV (design
+* notes); the top and tone benches stopped with it, so they keep gear
+.options method=trap
 .tran 2n {t_stop}
 .save v(xmod.xbias.x) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 

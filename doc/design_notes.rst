@@ -297,3 +297,40 @@ Whole sign-off longer than 45 minutes (CI runs of commits 30de688 and 5444eb4)
    modulator's configuration itself took 55 minutes. The priority was taken out again; the whole run stays over
    45 minutes and the CI time is still open.
 
+Whole sign-off still longer than 45 minutes (CI run of commit d35bc16, 3,199 s; trial run with KLU, 20:53 to 21:55)
+   The trial run (.ci/run on a clean clone with KLU in every configuration) showed where the time goes, from the
+   run folders' times: the modulator's configuration gives its eight places to benches in the order of the rows
+   that read them, so the first integrator's step benches (three runs, 11.6 to 13.9 minutes each beside the
+   resonator runs) and the trim bench (three runs, 26 minutes each) held six places while the top bench took the
+   other two; the top bench at fast_hot started at 11.6 minutes, the tone bench at 12.2 minutes, and the wake-up
+   bench, whose rows came after the short benches' rows, at 30.1 minutes. The tone bench then ran 48 minutes
+   (about 2,600 s of one core, 4.6 s a cycle) and the top bench 45 minutes at slow_cold and 42 at fast_hot.
+   Changes, each checked as said:
+   - KLU in place of Sparse 1.3 for the modulator's and the first integrator's configurations. Over 40 cycles of
+     the tone circuit it took the same time points to within 0.2 %, gave the same bits and y1 within 1.0 uV (tt)
+     and 1.3 uV (fast_hot), and took 16 % and 7 % less time; load time was 89 % of the transient with it
+     (rusage). The ota1_schematic configuration keeps Sparse: ngspice has no noise analysis with KLU ("Noise
+     simulation is not (yet) supported with 'option KLU'", trial run).
+   - The top bench keeps Sparse (.options sparse in the deck): on KLU it stopped with a timestep too small at tt
+     at 42.1 us (trial run), and on KLU with the trapezoidal rule at tt at 6.7 us and at fast_hot at 9.4 us (hand
+     runs). On Sparse with gear it ran through at the three corners before; with the deck's .options sparse
+     after the configuration's klu, 40 cycles of the tone circuit wrote the same trace, byte for byte, as a
+     run without klu.
+   - The tone bench stays on gear, on KLU: with the trapezoidal rule it stopped with a timestep too small at
+     114.8 us of 117.9 (trouble with node clk, hand run), and on KLU with gear it ran through in the trial run
+     (93.102 dB, amplitude ratio 1.0013, as on Sparse).
+   - The wake-up bench takes the trapezoidal rule (16 % fewer time points over 40 cycles at tt, same bits, y1
+     within 3.9 uV against gear). With it and KLU it ran through at the three corners with the same figures to
+     0.03 mV (wake_y1_cm 0.1641, 2.4657, 2.1325 mV against 0.1635, 2.4669, 2.1325; hand runs).
+   - The trim and resonator benches read y1 over cycles 10 to 30 instead of 30 to 50 and stop at 8.3 us instead
+     of 12.3 us. Read in the same runs, the trim span over the early window was 19.22, 17.22 and 22.26 mV against
+     19.28, 17.25 and 22.41 mV (tt, slow_cold, fast_hot), the smaller reading, and g_ratio 1.0573, 1.0481 and
+     1.0681 against 1.0562, 1.0471 and 1.0658.
+   - The first integrator's step bench stops after 16 cycles instead of 30. Read in the same runs, the transfer
+     at cycle 16 settled in 61.60, 76.27 and 54.10 ns against 61.64, 74.36 and 55.19 ns at cycle 30 (tt,
+     slow_cold, fast_hot): at slow_cold the output common mode is still approaching its value, so the shorter
+     record reads 1.9 ns more there, the pessimistic side. This frees the places that the top bench at fast_hot
+     and the tone bench wait for about twice as early.
+   - The project's own rows in signoff/modulator.toml now come longest bench first (wake-up, then the mismatch
+     samples), so the wake-up bench starts when the trim bench frees its places rather than after the short
+     benches.
