@@ -306,6 +306,7 @@ Whole sign-off still longer than 45 minutes (CI run of commit d35bc16, 3,199 s; 
    bench, whose rows came after the short benches' rows, at 30.1 minutes. The tone bench then ran 48 minutes
    (about 2,600 s of one core, 4.6 s a cycle) and the top bench 45 minutes at slow_cold and 42 at fast_hot.
    Changes, each checked as said:
+
    - KLU in place of Sparse 1.3 for the modulator's and the first integrator's configurations. Over 40 cycles of
      the tone circuit it took the same time points to within 0.2 %, gave the same bits and y1 within 1.0 uV (tt)
      and 1.3 uV (fast_hot), and took 16 % and 7 % less time; load time was 89 % of the transient with it
@@ -319,6 +320,11 @@ Whole sign-off still longer than 45 minutes (CI run of commit d35bc16, 3,199 s; 
    - The tone bench stays on gear, on KLU: with the trapezoidal rule it stopped with a timestep too small at
      114.8 us of 117.9 (trouble with node clk, hand run), and on KLU with gear it ran through in the trial run
      (93.102 dB, amplitude ratio 1.0013, as on Sparse).
+   - chgtol=1e-13 did not hold for the tone bench on KLU either: with gear it stopped at 78.6 us, and with a 5 ns
+     largest step as well at 22.1 us, both on node clk (hand runs). Each tone stop on KLU (these two and the
+     trapezoidal one) followed six "singular matrix" warnings at the internal node i1 of the kit's r3_cmc
+     model in the first OTA's nulling resistor (x307, czn to xn); the top bench's stops print none. The cause is
+     not found. A 5 ns largest step with chgtol=5e-14 was stopped by hand unfinished.
    - The wake-up bench takes the trapezoidal rule (16 % fewer time points over 40 cycles at tt, same bits, y1
      within 3.9 uV against gear). With it and KLU it ran through at the three corners with the same figures to
      0.03 mV (wake_y1_cm 0.1641, 2.4657, 2.1325 mV against 0.1635, 2.4669, 2.1325; hand runs).
@@ -334,3 +340,7 @@ Whole sign-off still longer than 45 minutes (CI run of commit d35bc16, 3,199 s; 
    - The project's own rows in signoff/modulator.toml now come longest bench first (wake-up, then the mismatch
      samples), so the wake-up bench starts when the trim bench frees its places rather than after the short
      benches.
+
+   With these the CI run of commit 5063712 took 2,638 s: the tone bench started at 5.9 minutes and the top bench
+   at 4.3 and 5.8 minutes, each ran about 38 minutes, and every other bench had finished by 32 minutes, so the
+   run is now as long as those four runs and the minutes before signoff gives them a place.

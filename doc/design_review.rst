@@ -191,7 +191,10 @@ time), and the changed plan was read once more against the specification. The ro
        37 cycles of the top circuit at tt the co-simulated logic and fixed trim sources then took 110,388 and
        110,423 Newton iterations. The top bench uses short waits (about 500 cycles), the 128-cycle wake-up has its
        own plain bench, and the extracted first integrator is simulated with its fingers merged. The resonator
-       bench and its circuit fault run in the first integrator's configuration, beside the long benches.
+       bench and its circuit fault run in the first integrator's configuration, beside the long benches. KLU
+       for the benches that ran through on it, the trapezoidal rule for the wake-up bench, shorter step, trim and
+       resonator records and the own rows ordered longest bench first brought the CI run of commit 5063712 to
+       2,638 s; the top and tone benches (about 38 minutes each) set it.
      - CI's wall time printed by ``.ci/run`` and recorded in the README; the design notes give the measurements
    * - 20
      - A bias ratio of 1.5 allows 3.33 uA at slow_cold, about 24.9 MHz of UGBW.

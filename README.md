@@ -46,19 +46,15 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 ## Results
 
-Figures from the CI run of commit 22e3226 (`.ci/run` on a clean clone, which runs every configuration in
-`signoff/` side by side; its circuits and benches are those of commit a29b940 and of the commit after it), at the
-corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
-(ff, 1.32 V, 70 C). The benches that hold the first integrator (ota1_ac, ota1_loop, int1_step, int1_plate,
-int1_offset, trim, resonator, wake, top and tone) simulate ota1 and sc1 from their extracted layout, capacitance
-only, with Magic's parallel fingers merged into one device each (`make merged`, scripts/merge_fingers.py), and
-every other cell from its schematic; they are marked "extracted" below. The other benches run on
-schematics. The noise figures are estimates from .noise on the schematic. "stopped" marks a figure whose bench
-ended with a timestep too small, and "not run" a corner at which no row asks for the bench. The resonator row
-moved to the first integrator's configuration (signoff/int1.toml); its figures come from `signoff run
-signoff/int1.toml` on the files of commit a29b940 (16:49 to 17:03, PASS), because in the CI run of 22e3226 that
-configuration ran at a lower priority, which starved the resonator bench past its 40-minute time-out so that it gave
-no value; the next commit takes the priority back out (design notes).
+Figures from the CI run of commit 5063712 (`.ci/run` on a clean clone, which runs every configuration in
+`signoff/` side by side, 23:04 to 23:48, 2,638 s), at the corners of the specification: tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The benches that hold the first integrator (ota1_ac,
+ota1_loop, int1_step, int1_plate, int1_offset, trim, resonator, wake, top and tone) simulate ota1 and sc1 from
+their extracted layout, capacitance only, with Magic's parallel fingers merged into one device each (`make
+merged`, scripts/merge_fingers.py), and every other cell from its schematic; they are marked "extracted" below.
+The other benches run on schematics. The noise figures are estimates from .noise on the schematic. "not run" marks
+a corner at which no row asks for the bench. The resonator row is judged in the first integrator's configuration
+(signoff/int1.toml), which passed in the same run with both of its planted faults caught.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -66,8 +62,8 @@ no value; the next commit takes the priority back out (design notes).
 | First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.7 | 32.6 | 34.8 | ota1_ac | extracted |
 | First integrator differential loop phase margin | >= 45 deg | 51.0 | 51.0 | 49.5 | ota1_loop | extracted |
 | First OTA output common-mode loop phase margin | >= 45 deg | 100.5 | 101.3 | 100.7 | ota1_loop | extracted |
-| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.6 | 74.4 | 55.2 | int1_step | extracted |
-| Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.3 | 17.2 | 22.4 | trim | extracted |
+| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.6 | 76.3 | 54.1 | int1_step | extracted |
+| Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.2 | 17.2 | 22.3 | trim | extracted |
 | Second integrator differential loop phase margin | >= 45 deg | 65.9 | 67.3 | 64.8 | ota2_loop | schematic |
 | Second OTA common-mode loop phase margin | >= 45 deg | 87.5 | 87.6 | 87.5 | ota2_loop | schematic |
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
@@ -76,6 +72,12 @@ no value; the next commit takes the priority back out (design notes).
 | Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00469 | 0.00859 | 0.0125 | top | extracted |
 | Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 93.1 | not run | not run | tone | extracted |
 | Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | 559.4 | top | extracted |
+
+The step, trim and resonator benches read shorter records since commit 5063712 (design notes): the step bench
+reads the transfer at cycle 16 instead of 30, which settles 1.9 ns slower at slow_cold (76.3 ns against 74.4 ns)
+while the output common mode still approaches its value, and the trim and resonator benches read cycles 10 to 30
+instead of 30 to 50 (trim span 0.03 to 0.15 mV smaller). The wake-up bench takes the trapezoidal rule, which moved
+its common-mode figures by at most 0.03 mV.
 
 The model's rows (SNDR, calibrated offset, agreement), the logic's rows and the flow's rows are later work and
 stand in `signoff/pending`. Power is judged at tt, as the specification states it; the top bench prints it at the
@@ -92,7 +94,7 @@ The first OTA's own rows and the project's own rows, from the same run:
 | Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 56.1 | 55.2 | 54.3 | ota2_ac | schematic |
 | Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 3.4e-05 | 0.000238 | 0.000238 | wake | extracted |
 | First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.16 | 2.47 | 2.13 | wake | extracted |
-| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.101 | 0.0633 | 0.35 | wake | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.131 | 0.0616 | 0.336 | wake | extracted |
 | First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | 9.63 | ota1_noise | schematic |
 | First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
 | First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
@@ -224,19 +226,24 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit 22e3226 (`.ci/run` on a clean clone, on this machine's eight cores, 17:55 to 18:52) spent 55
-minutes in the modulator's configuration, over the 45-minute limit, and failed on the first integrator's
-configuration (the resonator bench starved at a lower priority, above). The run before it, of commit a29b940
-without the priority, was stopped by hand at 44 minutes with the first integrator's configuration passed
-(resonator and both faults) and the modulator's top and tone benches still running. The top bench (about 500
-cycles with the co-simulated logic, at three corners) and the tone bench (577 cycles) are the longest runs, 30 to
-40 minutes of one core each when eight runs share the machine, and the tone bench starts only when the first
-integrator's step benches free a place, 7 to 10 minutes in. Earlier changes brought the run down from more than
-120 minutes (commit d4bd538): the extracted first OTA and sc1 are simulated with their parallel fingers merged
-(321 and 56 MOSFETs into 65 and 36, every wiring capacitor kept); the top and tone benches take chgtol=5e-14
-(make solver-check: the same bits and y1 within 1.2 to 4.3 uV over 30 cycles at each corner); the resonator bench
-and its fault run in the first integrator's configuration, beside the long benches, and read 20 cycles instead of
-40. The benches write only the traces that their scripts read. The design notes give the measurements.
+The CI run of commit 5063712 (`.ci/run` on a clean clone, on this machine's eight cores) took 2,638 s (44.0
+minutes), under the 45-minute limit and well over the 30-minute aim. From its run folders' times: the tone bench
+started 5.9 minutes in, when the first integrator's step benches freed a place, and ran 38 minutes; the top bench
+started at 4.3 minutes (tt, slow_cold) and 5.8 minutes (fast_hot) and ran 38 minutes at each corner; every other
+bench had finished by 32 minutes, and the first integrator's configuration, with its two faults, by 14 minutes.
+The run is therefore as long as the top and tone benches (about 500 and 577 cycles of the whole modulator on the
+extracted first integrator, 4 to 4.5 s of one core a cycle) plus the minutes before signoff gives them a place,
+which follow the locked rows' order. The CI run of the commit before (d35bc16) took 3,199 s.
+
+What brought it down, each measured in the design notes: KLU for every transistor bench except the top bench and
+the noise bench (7 to 16 % less time, the same bits); the trapezoidal rule for the wake-up bench; the step bench
+stopping after 16 cycles and the trim and resonator benches reading cycles 10 to 30, so that the long benches get
+their places sooner; and the project's own rows ordered longest bench first. The top bench stays on Sparse and
+gear, and the tone bench on gear with chgtol=5e-14: KLU (top), the trapezoidal rule (top and tone) and
+chgtol=1e-13 (tone, with and without a 5 ns largest step) each stopped one of them with a timestep too small. Earlier changes brought the run down from more than 120
+minutes (commit d4bd538): parallel fingers of the extracted first OTA and sc1 merged (321 and 56 MOSFETs into 65
+and 36, every wiring capacitor kept), chgtol=5e-14 for the top and tone benches (make solver-check), the resonator
+bench and its fault in the first integrator's configuration, and traces only for what the scripts read.
 
 ## Open items
 
