@@ -313,8 +313,8 @@ Whole sign-off still longer than 45 minutes (CI run of commit d35bc16, 3,199 s; 
      (rusage). The ota1_schematic configuration keeps Sparse: ngspice has no noise analysis with KLU ("Noise
      simulation is not (yet) supported with 'option KLU'", trial run).
    - The top bench keeps Sparse (.options sparse in the deck): on KLU it stopped with a timestep too small at tt
-     at 42.1 us (trial run), and on KLU with the trapezoidal rule at tt at 6.7 us and at fast_hot at 9.4 us (hand
-     runs). On Sparse with gear it ran through at the three corners before; with the deck's .options sparse
+     at 42.1 us (trial run), and on KLU with the trapezoidal rule at tt at 6.7 us, at slow_cold at 101.8 us and at
+     fast_hot at 9.4 us (hand runs). On Sparse with gear it ran through at the three corners before; with the deck's .options sparse
      after the configuration's klu, 40 cycles of the tone circuit wrote the same trace, byte for byte, as a
      run without klu.
    - The tone bench stays on gear, on KLU: with the trapezoidal rule it stopped with a timestep too small at
