@@ -236,12 +236,12 @@ extracted first integrator, 4 to 4.5 s of one core a cycle) plus the minutes bef
 which follow the locked rows' order. The CI run of the commit before (d35bc16) took 3,199 s.
 
 What brought it down, each measured in the design notes: KLU for every transistor bench except the top bench and
-the noise bench (7 to 16 % less time, the same bits); the trapezoidal rule for the wake-up bench; the step bench
+the first OTA's schematic configuration (noise and headroom) (7 to 16 % less time, the same bits); the trapezoidal rule for the wake-up bench; the step bench
 stopping after 16 cycles and the trim and resonator benches reading cycles 10 to 30, so that the long benches get
 their places sooner; and the project's own rows ordered longest bench first. The top bench stays on Sparse and
 gear, and the tone bench on gear with chgtol=5e-14: KLU (top), the trapezoidal rule (top and tone) and
-chgtol=1e-13 (tone, with and without a 5 ns largest step) each stopped one of them with a timestep too small. Earlier changes brought the run down from more than 120
-minutes (commit d4bd538): parallel fingers of the extracted first OTA and sc1 merged (321 and 56 MOSFETs into 65
+chgtol=1e-13 (tone, with and without a 5 ns largest step) each stopped one of them with a timestep too small.
+Earlier changes brought the run down from more than 120 minutes (commit d4bd538): parallel fingers of the extracted first OTA and sc1 merged (321 and 56 MOSFETs into 65
 and 36, every wiring capacitor kept), chgtol=5e-14 for the top and tone benches (make solver-check), the resonator
 bench and its fault in the first integrator's configuration, and traces only for what the scripts read.
 
