@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM  := build/cosim/offset_cal_cosim
 RTL    := rtl/offset_cal.sv rtl/offset_cal_cosim.sv
 
-.PHONY: all cosim unit signoff test conversion reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 crossings install clean
+.PHONY: all cosim unit signoff test conversion conversion-transistor reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 crossings install clean
 
 all: cosim gds merged
 
@@ -22,6 +22,11 @@ $(COSIM): $(RTL)
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# OpenROAD flow of the calibration logic on sg13g2_stdcell, in build/flow
+.PHONY: flow
+flow:
+	bash scripts/flow.sh
 
 # every configuration in signoff/ side by side, each log printed whole once all have finished
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -42,10 +47,39 @@ signoff: cosim gds merged
 
 test: unit signoff
 
-# main job: a conversion at typical, with its bitstream plot
-conversion: cosim gds merged
-	signoff sim signoff/modulator.toml tone --corner tt --out build/conversion
-	$(PYTHON) scripts/plot_conversion.py build/conversion/spec/tone/tt/tone_trace build/conversion/conversion.png
+# main job: a conversion on the model at typical, its parameters from the block benches, with its spectrum
+conversion: gds merged
+	signoff sim signoff/modulator.toml sndr --corner tt --out build/conversion/sndr
+	$(PYTHON) scripts/plot_datasheet.py build/conversion build/conversion --only model_spectrum
+
+# the same tone on transistors (about 40 minutes of one core), with its bitstream plot
+conversion-transistor: cosim gds merged
+	signoff sim signoff/modulator.toml tone --corner tt --out build/conversion-transistor
+	$(PYTHON) scripts/plot_conversion.py build/conversion-transistor/spec/tone/tt/tone_trace \
+		build/conversion-transistor/conversion.png
+
+# the datasheet's pictures in doc/, from runs in build/datasheet. No row reads the reference sweep, so its bench is
+# declared in a configuration of its own, written here. The calibration's samples run one at a time: each one's
+# int1_offset deck takes ngspice's default two threads, because model_bench copies the kit's .spiceinit, which does
+# not set num_threads.
+.PHONY: datasheet-plots
+DATASHEET := build/datasheet
+
+datasheet-plots: gds merged
+	mkdir -p $(DATASHEET)
+	printf '%s\n' 'include = "signoff/modulator.toml"' '' '[[bench]]' 'name = "sweep"' \
+		'command = "python3 scripts/model_bench.py sweep"' \
+		'cell = ["ota1", "ota2", "comparator", "sc1", "sc2", "bias", "clockgen", "dac"]' 'minutes = 30' \
+		> $(DATASHEET)/sweep.toml
+	signoff sim signoff/modulator.toml sndr --corner tt --out $(DATASHEET)/sndr
+	signoff sim $(DATASHEET)/sweep.toml sweep --corner tt --out $(DATASHEET)/sweep
+	signoff sim signoff/modulator.toml ota1_ac --corner tt --out $(DATASHEET)/ota1_ac
+	signoff sim signoff/modulator.toml int1_step --corner tt --out $(DATASHEET)/int1_step
+	for corner in $(CORNERS); do \
+		signoff sim signoff/modulator.toml cal --corner $$corner --samples 20 -j 1 --out $(DATASHEET)/cal-$$corner \
+			|| exit 1; \
+	done
+	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET) doc
 
 # benches that carry no row, so that signoff run leaves them out: the first OTA's noise, the second OTA's gain at
 # its load, the comparator and the DAC, each at the three corners

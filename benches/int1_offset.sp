@@ -18,13 +18,13 @@ xbias vrefp vrefn vcm ib1 ib2 vdd 0 bias
 xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=1u
 
 * One integrator steps through the codes, because every copy of it would draw its own
-* mismatch. Code 16 for six cycles, then 17, 18, 20, 24, 0 and 31 for two cycles each,
+* mismatch. Code 16 for four cycles, then 17, 18, 20, 24, 0 and 31 for one cycle each,
 * each change in the middle of p1.
-vt0 st0 0 pwl(0 0 3.25u 0 3.251u {vdd} 3.65u {vdd} 3.651u 0 5.25u 0 5.251u {vdd})
-vt1 st1 0 pwl(0 0 3.65u 0 3.651u {vdd} 4.05u {vdd} 4.051u 0 5.25u 0 5.251u {vdd})
-vt2 st2 0 pwl(0 0 4.05u 0 4.051u {vdd} 4.45u {vdd} 4.451u 0 5.25u 0 5.251u {vdd})
-vt3 st3 0 pwl(0 0 4.45u 0 4.451u {vdd} 4.85u {vdd} 4.851u 0 5.25u 0 5.251u {vdd})
-vt4 st4 0 pwl(0 0 1u {vdd} 4.85u {vdd} 4.851u 0 5.25u 0 5.251u {vdd})
+vt0 st0 0 pwl(0 0 2.85u 0 2.851u {vdd} 3.05u {vdd} 3.051u 0 3.85u 0 3.851u {vdd})
+vt1 st1 0 pwl(0 0 3.05u 0 3.051u {vdd} 3.25u {vdd} 3.251u 0 3.85u 0 3.851u {vdd})
+vt2 st2 0 pwl(0 0 3.25u 0 3.251u {vdd} 3.45u {vdd} 3.451u 0 3.85u 0 3.851u {vdd})
+vt3 st3 0 pwl(0 0 3.45u 0 3.451u {vdd} 3.65u {vdd} 3.651u 0 3.85u 0 3.851u {vdd})
+vt4 st4 0 pwl(0 0 1u {vdd} 3.65u {vdd} 3.651u 0 3.85u 0 3.851u {vdd})
 rt0 st0 t0 100
 rt1 st1 t1 100
 rt2 st2 t2 100
@@ -45,7 +45,9 @@ rda2p da2p vcm 1k
 rda2n da2n vcm 1k
 xload y1p y1n vcm vrefn da2p da2n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
-.tran 1n 5.62u uic
+* A 4 ns step ceiling in place of the default 1 ns: the same figures to 0.1 uV at tt in a fifth
+* less time, because the step is held small only around the clock edges
+.tran 1n 4.02u 0 4n uic
 .save v(p2) v(xint.s1p) v(xint.s1m)
 
 .control
@@ -56,13 +58,13 @@ run
 let noise_gain = (5 * 603.2 + 8.3) / (4 * 603.2)
 * read 2 ns before the clock edge that ends each code's last p2
 let summing = v(xint.s1m) - v(xint.s1p)
-meas tran at_16 find summing at=3.198u
-meas tran at_17 find summing at=3.598u
-meas tran at_18 find summing at=3.998u
-meas tran at_20 find summing at=4.398u
-meas tran at_24 find summing at=4.798u
-meas tran at_0 find summing at=5.198u
-meas tran at_31 find summing at=5.598u
+meas tran at_16 find summing at=2.798u
+meas tran at_17 find summing at=2.998u
+meas tran at_18 find summing at=3.198u
+meas tran at_20 find summing at=3.398u
+meas tran at_24 find summing at=3.598u
+meas tran at_0 find summing at=3.798u
+meas tran at_31 find summing at=3.998u
 let offset_mv = 1e3 * noise_gain * at_16
 let step0_mv = 1e3 * noise_gain * (at_17 - at_16)
 let step1_mv = 1e3 * noise_gain * (at_18 - at_16)

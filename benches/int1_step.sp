@@ -86,5 +86,6 @@ foreach code 16 0 31
 end
 let settle_ns = worst
 echo "settle_ns = $&settle_ns"
+wrdata int1_step_y1 v(y1p16)-v(y1n16)
 .endc
 .end

@@ -22,6 +22,7 @@ end
 
 * gain and unity-gain frequency
 ac dec 20 10 1e9
+wrdata ota1_ac_c16 v(outp16)-v(outn16)
 let a0 = db(v(outp0)-v(outn0))
 let a16 = db(v(outp16)-v(outn16))
 let a31 = db(v(outp31)-v(outn31))

@@ -59,16 +59,17 @@ cwon outn 0 40f
 .ends intload
 
 * sw sets the differential output that the dc loop holds
-.subckt dcloop outp outn inp inn vbcm cms vcm sw=0
+.subckt dcloop outp outn inp inn vbcm cms vcm sw=0 step=0
 * differential: outputs fed back to the inputs below 1e-6 Hz through a 1e6 s low-pass
 ediff fbraw 0 value={sw - (v(outp)-v(outn))}
 rfb fbraw fb 1e6
 cfb fb 0 1
 eip ipd 0 fb 0 0.5
-vacp ips ipd dc 0.3 ac 0.5
+* a transient steps the inputs apart by step at 5 ns, with 0.2 ns edges
+vacp ips ipd dc 0.3 ac 0.5 pulse(0.3 {0.3+step/2} 5n 0.2n 0.2n 1 2)
 rinp ips inp 100
 ein ind 0 fb 0 -0.5
-vacn ins ind dc 0.3 ac 0.5 180
+vacn ins ind dc 0.3 ac 0.5 180 pulse(0.3 {0.3-step/2} 5n 0.2n 0.2n 1 2)
 rinn ins inn 100
 * output common mode: sense node driven to vbcm plus the common-mode error
 ecm cmdrv 0 value={v(vbcm) + 4*(0.5*(v(outp)+v(outn)) - v(vcm))}
@@ -99,6 +100,14 @@ xcsw inpsw innsw outpsw outnsw vcmb ibsw p1 p1b p2 p2b lo lo lo lo hi2 vdda vss 
 xnsw outpsw outnsw side intload
 xdsw outpsw outnsw inpsw innsw xcsw.vbcm xcsw.cms vcmb dcloop sw=0.5
 
+* code 16 with a 0.2 V differential input step in a transient, which slews the outputs into the
+* integrator's load (ota1_slew); its own bias cell and supply keep the figures above as they were
+xbc vrefp vrefn vcmc ibst ibx vdd vss bias
+xibx ibx ibx vdd vdd sg13_lv_pmos w=4u l=1u
+xcst inpst innst outpst outnst vcmc ibst p1 p1b p2 p2b lo lo lo lo hi2 vdd vss ota1
+xnst outpst outnst side intload
+xdst outpst outnst inpst innst xcst.vbcm xcst.cms vcmc dcloop step=0.2
+
 * Starting guesses for the operating point. At slow_cold gmin and source stepping fail on the
 * OTA with its bias cell without them; they are the converged values of one run, supply-relative
 * where a node follows the supply.
@@ -124,6 +133,14 @@ xdsw outpsw outnsw inpsw innsw xcsw.vbcm xcsw.cms vcmb dcloop sw=0.5
 .nodeset v(xcsw.mn)=0.35 v(xcsw.mp)=0.35 v(xcsw.rbn)=0.60 v(xcsw.rbp)=0.60 v(xcsw.rr)=0.35 v(xcsw.rtn)=0.37
 .nodeset v(xcsw.rtp)=0.37 v(xcsw.sn)=0.37 v(xcsw.sp)=0.37 v(xcsw.tail)={vdd-0.36} v(xcsw.vbc)=0.78 v(xcsw.vbcm)=0.37
 .nodeset v(xcsw.xn)=0.50 v(xcsw.xp)=0.50
+.nodeset v(xbc.a)=0.57 v(xbc.b1)=0.45 v(xbc.c0)=0.17 v(xbc.c1)=0.18 v(xbc.c2)=0.18 v(xbc.da)=0.34
+.nodeset v(xbc.g)=0.61 v(xbc.nb)=0.43 v(xbc.pd)=0.45 v(xbc.r1)=0.22 v(xbc.r2)=0.15 v(xbc.r3)=0.07
+.nodeset v(xbc.rc)=0.50 v(xbc.st)={vdd-0.02} v(xbc.t1)=0.75 v(xbc.tail)={vdd-0.3} v(xbc.x)=0.29
+.nodeset v(xcst.cmg)=0.35 v(xcst.cms)=0.35 v(xcst.czn)=0.50 v(xcst.czp)=0.50 v(xcst.gn)={vdd-0.68} v(xcst.gp)={vdd-0.68}
+.nodeset v(xcst.mn)=0.35 v(xcst.mp)=0.35 v(xcst.rbn)=0.60 v(xcst.rbp)=0.60 v(xcst.rr)=0.35 v(xcst.rtn)=0.37
+.nodeset v(xcst.rtp)=0.37 v(xcst.sn)=0.37 v(xcst.sp)=0.37 v(xcst.tail)={vdd-0.36} v(xcst.vbc)=0.78 v(xcst.vbcm)=0.37
+.nodeset v(xcst.xn)=0.50 v(xcst.xp)=0.50
+.nodeset v(outpst)=0.6 v(outnst)=0.6 v(inpst)=0.3 v(innst)=0.3
 .nodeset v(outp0)=0.6 v(outn0)=0.6 v(inp0)=0.3 v(inn0)=0.3 v(outp16)=0.6 v(outn16)=0.6 v(inp16)=0.3 v(inn16)=0.3
 .nodeset v(outp31)=0.6 v(outn31)=0.6 v(inp31)=0.3 v(inn31)=0.3 v(outpsw)=0.6 v(outnsw)=0.6 v(inpsw)=0.3 v(innsw)=0.3
 

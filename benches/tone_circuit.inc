@@ -1,6 +1,6 @@
 * Whole modulator converting a -2 dBFS tone at 4.8828125 kHz, trim held at mid code, references left to the deck
 
-.param ramp=2u t_clock=2.5u amplitude={0.6 * 10 ** (-2 / 20) / 2} tone=4882.8125
+.param ramp=2u t_clock=2.5u amplitude={0.6 * 10 ** (-2 / 20) / 2} tone=4882.8125 dc=0
 
 * the supply is regulated on the chip, so it is fed without a series resistance
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
@@ -11,10 +11,10 @@ vsup vdd 0 pwl(0 0 {ramp} {vdd})
 vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)
 rck ck clk 500
 
-* common mode ramps with the supply, the tone starts with the clock
+* common mode ramps with the supply, the tone starts with the clock, dc is differential
 vcmin cmin 0 pwl(0 0 {ramp} 0.6)
-vip vip cmin sin(0 {amplitude} {tone} {t_clock})
-vin vin cmin sin(0 {-amplitude} {tone} {t_clock})
+vip vip cmin sin({dc/2} {amplitude} {tone} {t_clock})
+vin vin cmin sin({-dc/2} {-amplitude} {tone} {t_clock})
 rip vip vinp 100
 rin vin vinn 100
 

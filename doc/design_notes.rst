@@ -160,6 +160,29 @@ Timestep too small on the supply node (tone, tt)
    supply source on the node ran through. The supply is regulated on the chip, so the whole-modulator benches now
    feed it directly, and the references keep their 10 ohm source resistance.
 
+Model
+-----
+
+Agreement bench stopped on KLU (agree, tt)
+   The agreement bench's transistor run is the tone bench's circuit with the sine stopped and +0.3 V
+   differential at the input. On the configuration's KLU it stopped with a timestep too small at 16.5 us
+   (trouble with node clk, trial run), although the tone bench runs through on KLU with the same circuit. The
+   deck now takes Sparse, as the top bench does, and ran through at tt in 22 minutes beside other runs: density
+   0.69922 on transistors against 0.70312 on the model, one count in 256.
+
+Second OTA's centre gain under mismatch (cal, tt samples)
+   The calibration bench gave the model 37.0 and 43.5 dB for the second OTA's gain in the first two mismatch
+   samples, against 56.9 dB without mismatch. The ota2_ac bench reads that centre gain open loop with the inputs
+   shorted, so a sample's offset drives the outputs off centre. Its swing figure holds the outputs with a servo
+   and read 56.2 and 56.3 dB in the same samples. The model now takes the worst gain over the swing for the
+   second OTA at every output level.
+
+SNDR of one record moves by about 0.3 dB with the input (sndr, fast_hot)
+   The model at fast_hot gave 80.35 dB with the tone's amplitude written to nine digits, 80.21 dB with seven and
+   80.50 dB with five (same parameters, same noise seed, 262,144 cycles). The loop's quantization noise follows
+   the input chaotically, so one record carries a spread of about 0.15 dB either way. The sndr row is judged on
+   one record with a fixed amplitude and seed, and at fast_hot the margin to 80 dB is of that size.
+
 Benches
 -------
 

@@ -1,0 +1,33 @@
+* Whole modulator: -6 dBFS dc with the trim held at mid code, for the model's agreement
+.include $ROOT/netlists/int1.sp
+.include $ROOT/netlists/int2.sp
+.include $ROOT/netlists/modulator.sp
+.include $ROOT/benches/tone_circuit.inc
+
+* references through their source resistance, with 1 nF decoupling at each pin
+vrp vrp 0 pwl(0 0 {ramp} {vrefp})
+rrp vrp vrefp 10
+cdp vrefp 0 1n
+vrn vrn 0 pwl(0 0 {ramp} {vrefn})
+rrn vrn vrefn 10
+cdn vrefn 0 1n
+
+.options chgtol=5e-14
+* Sparse 1.3 in place of KLU, as in the top bench: on KLU this deck stopped with a timestep too
+* small at a clock edge (tt, 16.5 us)
+.options sparse
+
+* 20 start cycles and 256 more
+.tran 2n {t_clock + 277 * 200n}
+.save v(p2) v(q)
+
+.control
+* the tone circuit with its sine stopped and +0.3 V differential, ideal density 0.70
+alterparam amplitude=0
+alterparam dc=0.3
+reset
+run
+linearize v(p2) v(q)
+wrdata agree_trace v(p2) v(q)
+.endc
+.end
