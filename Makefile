@@ -59,9 +59,7 @@ conversion-transistor: cosim gds merged
 		build/conversion-transistor/conversion.png
 
 # the datasheet's pictures in doc/, from runs in build/datasheet. No row reads the reference sweep, so its bench is
-# declared in a configuration of its own, written here. The calibration's samples run one at a time: each one's
-# int1_offset deck takes ngspice's default two threads, because model_bench copies the kit's .spiceinit, which does
-# not set num_threads.
+# declared in a configuration of its own, written here.
 .PHONY: datasheet-plots
 DATASHEET := build/datasheet
 
@@ -76,7 +74,7 @@ datasheet-plots: gds merged
 	signoff sim signoff/modulator.toml ota1_ac --corner tt --out $(DATASHEET)/ota1_ac
 	signoff sim signoff/modulator.toml int1_step --corner tt --out $(DATASHEET)/int1_step
 	for corner in $(CORNERS); do \
-		signoff sim signoff/modulator.toml cal --corner $$corner --samples 20 -j 1 --out $(DATASHEET)/cal-$$corner \
+		signoff sim signoff/modulator.toml cal --corner $$corner --samples 20 -j 2 --out $(DATASHEET)/cal-$$corner \
 			|| exit 1; \
 	done
 	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET) doc

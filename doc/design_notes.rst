@@ -183,6 +183,19 @@ SNDR of one record moves by about 0.3 dB with the input (sndr, fast_hot)
    the input chaotically, so one record carries a spread of about 0.15 dB either way. The sndr row is judged on
    one record with a fixed amplitude and seed, and at fast_hot the margin to 80 dB is of that size.
 
+CI time with the model's benches (whole run)
+   The model's benches add 63 cal runs (each the first integrator's offset transient and the block benches) and
+   the agree bench's three whole-modulator transients. To keep that small: the offset bench now holds code 16 for
+   four cycles and each other code for one, with a 4 ns step ceiling, and read 0.5962 mV and steps of 1.1918 to
+   19.23 mV at tt against 0.5962 mV and 1.1941 to 19.28 mV before (hand runs); the comparator's offset bench takes
+   a 2 ns ceiling and gave the same offsets in a third of the time; the slew deck's step went from 0.05 to 0.2 ns
+   with the same slew rate (21.165 against 21.164 V/us at tt, 24.221 against 24.22 at fast_hot). A 5 ns ceiling on
+   the trim bench gave the same span in 3 % less time and was left out. The offset bench's own rows (trim cover,
+   monotonic steps) now read the cal bench, which runs it for every sample at every corner. The CI run of commit
+   03ea72a still took 2,952 s against 2,638 s before: the machine was busy throughout, and the agree bench starts
+   28 minutes in, after the cal runs, in the locked rows' order. Fewer whole-modulator cycles (a shorter wait and
+   settle in the top bench's co-simulation) or a cheaper offset transient are the next steps; neither was tried.
+
 Benches
 -------
 

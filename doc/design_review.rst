@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan against the specification
 followed. Each row gives the failing case that was shown, how much it matters, what was changed, and the bench or
-test of this project that covers it. "Not built yet" means that the covering part is later work and stands in
-signoff/pending.
+test of this project that covers it.
 
 First review
 ------------
@@ -24,21 +23,24 @@ First review
      - Blocks the SNDR row
      - Capacitors raised 1.5 times (Cin1 2.4 pF, Cdac1 3.0 pF, Ci1 12 pF), Cc of at least 3 pF, in-band OTA
        noise of at most 2.3 uVrms, sampled term taken from .noise.
-     - ota1_noise bench (both terms, estimates from .noise); the model's SNDR row is not built yet
+     - ota1_noise bench (both terms, estimates from .noise); the sndr row on the model, whose noise comes from
+       that bench
    * - 2
      - A trim span of +/-20 mV at the OTA's own input is an LSB of 2.9 mV at the modulator input, so the residual
        after calibration reached about 2 mV.
      - Blocks the calibrated-offset row
      - Span and LSB defined at the modulator input (+/-20 mV, LSB about 1.3 mV), measured through the first
        integrator.
-     - trim bench (span_mv); the calibrated-offset row is not built yet
+     - trim bench (span_mv); the offset_after_cal row on the model (cal bench, 20 mismatch samples at each
+       corner)
    * - 3
      - A 32-cycle window resolves about 47 mV, so the co-simulated search ends on an arbitrary code and a model
        comparison after calibration inherits its offset.
      - Blocks the agreement row
      - Co-simulation proves the sequence only; the agreement bench holds the trim at 5'b10000; the function row
        allows for the end code.
-     - top bench (sequence in its log, density_error); the agreement bench is not built yet
+     - top bench (sequence in its log, density_error); the agree bench, trim held at 5'b10000 on the model and
+       the transistors
    * - 4
      - With no clock in the co-simulation's inputs, a logic clock on the rise of p1 samples the bit as the latch
        changes it.
@@ -50,7 +52,7 @@ First review
      - With the second OTA at 40 dB the resonator's zeros are damped and SQNR drops 0.84 dB.
      - Degrades the SNDR margin below zero
      - Second OTA gain of at least 50 dB at the worst corner, both gains in the model.
-     - ota2_ac bench (dc_gain_db at its load); the model is not built yet
+     - ota2_ac bench (gain at its load and over the swing), which sets the model's second OTA
    * - 6
      - A 1,024-cycle tone record on transistors takes about an hour of one core.
      - Blocks CI
@@ -71,7 +73,7 @@ First review
      - A threshold shift of half a count leaves the residual between zero and one trim LSB, up to 1.46 mV at 70 C.
      - Blocks the calibrated-offset row hot
      - Threshold shifted by half a trim LSB in counts (4 at a window of 8192, scaled with the window).
-     - rtl/offset_cal.sv; the logic bench and the calibrated-offset row are not built yet
+     - rtl/offset_cal.sv; the logic bench (exact-count ties) and the offset_after_cal row on the model
    * - 10
      - End trim codes split the input pair 1.29 to 0.71, lowering gm by 8 % and one slew current by 29 %.
      - Degrades the UGBW and settling margins
@@ -97,7 +99,7 @@ Second review
      - Blocks the calibrated-offset row unseen
      - The trim bench refers both shifts to a measured positive input and prints the span as the smaller of the
        code-31 shift and the negated code-0 shift, so a crossed trim prints a negative span and fails its row.
-     - trim bench (span_mv); passing the signed span to the model is not built yet
+     - trim bench (span_mv); the model takes the five signed bit steps of each sample (cal bench)
    * - 2
      - Start can arrive before the bias has settled, and a first step after 16 cycles then decides the MSB on a
        loop that is still moving.
@@ -110,7 +112,8 @@ Second review
      - Hides distortion on transistors
      - A full-period record (about 1,390 cycles) as a recorded make target, and the first OTA's gain against
        output voltage in the model.
-     - Not built yet (listed in signoff/pending)
+     - ``make tone-record`` (recorded in the README); the model's first OTA gain falls from its centre value
+       to the one that ota1_ac measures at the swing
    * - 4
      - A resonator capacitor with crossed wires costs about 8 dB of SQNR, and neither the density nor the short
        tone fit shows it.
@@ -141,7 +144,7 @@ time), and the changed plan was read once more against the specification. The ro
      - Blocks the SNDR row
      - Cin1 doubles as the DAC capacitor (noise gain 2.25 to 1.25) and the first OTA was redesigned for noise.
      - Rows ota1_noise_inband and ota1_noise_sampled at every corner (ota1_noise bench), the budget table in the
-       README; the model's SNDR row is not built yet
+       README, and the sndr row on the model
    * - 12
      - The OTA benches used an ideal 5 uA, while the bias cell gave 3.55 uA at slow_cold, where the UGBW was then
        26.7 MHz.
@@ -171,7 +174,8 @@ time), and the changed plan was read once more against the specification. The ro
        calibration works.
      - Hides a calibration fault on transistors
      - None on transistors within CI's time; the model's calibration row judges the code.
-     - The model's cal bench, not built yet (signoff/pending)
+     - The offset_after_cal row on the model (cal bench, product window of 8192, 20 mismatch samples at each
+       corner)
    * - 17
      - The next stage's load left the Cs2 top plate floating, so y1 saw about 10 fF instead of 0.25 pF.
      - Minor
@@ -182,7 +186,7 @@ time), and the changed plan was read once more against the specification. The ro
        out its own distortion term.
      - Breaks the SNDR row at fast_hot
      - Both OTA terms are budgeted at 70 C with the distortion term in the total, and the OTA is sized for them.
-     - Noise rows at fast_hot, the README's budget sum; the model's SNDR row is not built yet
+     - Noise rows at fast_hot, the README's budget sum, and the sndr row on the model at fast_hot
    * - 19
      - The co-simulated top bench cost 1.5 times the tone bench per cycle, which with 650 cycles is beyond CI's
        45 minutes.
@@ -207,7 +211,8 @@ time), and the changed plan was read once more against the specification. The ro
      - Risks the SNDR row on the chip
      - At most 20 ohm of reference source resistance, to go in the datasheet and the model.
      - ``make tone-record`` feeds the references through 20 ohm with 1 nF at the pins (recorded in the README);
-       the model and datasheet are not built yet
+       the sndr row runs the model with 20 ohm, and the datasheet gives the limit with the model's SNDR against
+       resistance
    * - 22
      - Each p1 the Cin1 plate now moves from a reference to an input near 0.6 V, where both halves of the input
        switch are weakest at slow_cold.

@@ -457,8 +457,8 @@ def reference_resistance(runs, picture):
     axes.set_ylabel("SNDR in 25 kHz (dB)")
     axes.grid(True, which="major", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=7)
-    finish(figure, picture, f"Bench sweep (model_bench.py sweep), corner tt, netlist: model, its parameters from "
-                            f"{netlist_kind(folder / 'cells.spice')}; one noise seed")
+    finish(figure, picture, f"Bench sweep (model_bench.py), corner tt, one noise seed, netlist: model, parameters from "
+                            f"{netlist_kind(folder / 'cells.spice')}")
     return {f"r{value:g}": float(level) for value, level in zip(resistance, sndr)}
 
 

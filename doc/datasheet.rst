@@ -1,0 +1,547 @@
+Audio delta-sigma modulator, IHP SG13G2
+=======================================
+
+The modulator converts a differential audio input of +/-0.6 V full scale into a one-bit stream at 5 MHz. It is a
+fully differential, second-order, switched-capacitor loop with an oversampling ratio of 100, so its band is 25 kHz,
+and it runs from a 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). At every wake-up a calibration shorts the inputs,
+counts ones over 8192-cycle windows and sets a five-bit current trim in the first OTA, so the input offset is
+cancelled each time the chip wakes.
+
+On the real-number model, whose parameters come from transistor-level block benches at each corner, it reaches
+81.3 dB SNDR at tt and 80.0 (fast_hot) dB at the worst corner for a 2.44 kHz tone at -2 dBFS. It draws
+422 uW at tt from the supply and the references while converting, and the calibration leaves at most
+0.90 mV of offset at the input over 60 mismatch samples, in 8.23 ms.
+
+Every figure below names its source: the model, the schematic, or the extracted layout of the first integrator
+(ota1 and sc1, capacitance only). Unless a row says otherwise, the figures come from the CI run of commit
+03ea72a (2026-12-24, 2,952 s, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
+capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Noise figures of the clocked circuit are estimates from
+``.noise``, because ngspice has no periodic noise analysis and its devices are silent in a transient. The
+pictures are made by ``make datasheet-plots`` (scripts/plot_datasheet.py) from its own runs of the same benches on
+the same circuits, at tt and, for the calibration residuals, 20 samples at each corner; each names its bench and
+netlist in its footnote, and their figures equal those of the CI run (SNDR 81.33 dB at tt, worst residual 0.68,
+0.68 and 0.90 mV).
+
+Block diagram
+-------------
+
+::
+
+              short, trim[4:0]                                offset_cal (logic, clocked on p2)
+                  |                                             ^ bit          | short, trim, done
+   vinp ---+   +--v----------------+     +------------------+   |              |
+           +-->| sc1 + ota1        |y1-->| sc2 + ota2       |y2-+--> comparator --> q, qb
+   vinn ---+   | Cin1 2.4 pF       |     | Cs2 0.25 pF      |      (StrongARM, SR latch)
+               | Cdac1 0.6 pF      |<-y2-| Ci2 0.5 pF       |            |
+               | Ci1 12 pF, Cg 8 fF|     | Cdac2 0.125 pF   |            |
+               +--^----------------+     +--^---------------+            |
+                  |                         |                            |
+                  +-------------- dac (reference switches) <-------------+
+   clk --> clockgen (p1, p1d, p2, p2d)        bias (5 uA, vcm = 0.6 V from vrefp and vrefn)
+
+The loop, with x and v normalised to 0.6 V differential, is
+
+::
+
+   y1[n+1] = y1[n] + 0.20 x[n] - 0.25 v[n] - g y2[n]      g = Cg / Ci1 = 6.9e-4
+   y2[n+1] = y2[n] + 0.50 y1[n] - 0.25 v[n]
+   v[n]    = sign(y2[n])
+
+Cin1 samples the input in p1 and takes the reference that the bit selects in p2, so it serves as the input and
+most of the DAC capacitor. Cdac1 adds the rest of the DAC gain, and the small resonator capacitor Cg moves the
+noise transfer function's zeros into the band.
+
+Ports and timing
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vinp, vinn
+     - in
+     - differential input, +/-0.6 V full scale about 0.6 V
+   * - vrefp, vrefn
+     - in
+     - 0.9 V and 0.3 V references, each with at most 20 ohm of source resistance and 1 nF of decoupling
+   * - clk
+     - in
+     - 5 MHz, 50 % duty
+   * - trim0 to trim4, short
+     - in
+     - trim code and input short from the calibration logic
+   * - q, qb
+     - out
+     - bitstream, changes after the fall of p2
+   * - p2
+     - out
+     - the transfer phase, which clocks the calibration logic
+
+The clock generator makes two non-overlapping phases of at least 90 ns each (95.6 ns measured at the
+narrowest corner, schematic) with delayed copies for bottom-plate sampling. The input is sampled at the end of
+p1, the charge moves in p2, and the comparator decides at the fall of p2, so q is stable for the whole next
+cycle.
+
+The calibration logic (``rtl/offset_cal.sv``) runs on the modulator clock, taken from p2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - p2 of the modulator, 5 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - start
+     - in
+     - a rising edge starts a calibration
+   * - comp_bit
+     - in
+     - the comparator's bit, sampled on the rise of p2
+   * - short
+     - out
+     - high from start to done: both Cin1 sample vcm instead of the input
+   * - trim[4:0]
+     - out
+     - trim code, 5'b10000 after reset and during the wait
+   * - done
+     - out
+     - high once the code is set; the code is then held until the next start
+
+After start the logic waits 128 cycles with the input shorted, then sets the five bits from the MSB. For each bit
+it applies the trial code, waits 16 cycles (none before the first), counts ones over 8192 cycles and keeps the bit
+when the count lies below 4096 plus 4, half a trim LSB in counts. A count exactly at the threshold clears the bit.
+The whole sequence takes 128 + 5 x 8192 + 4 x 16 + 1 = 41,153 cycles, 8.23 ms at 5 MHz.
+
+.. image:: calibration_sequence.png
+
+Characteristics
+---------------
+
+Rows of the specification, each judged at every corner unless the row names one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 10 10 10 22
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source (bench)
+   * - First OTA dc gain
+     - >= 60 dB
+     - 74.7
+     - 74.6
+     - 70.5
+     - extracted (ota1_ac)
+   * - First OTA unity-gain bandwidth with the integrator load
+     - >= 30 MHz
+     - 35.7
+     - 32.6
+     - 34.8
+     - extracted (ota1_ac)
+   * - First integrator differential loop phase margin, both phases, codes 0, 16, 31
+     - >= 45 deg
+     - 51.0
+     - 51.0
+     - 49.5
+     - extracted (ota1_loop)
+   * - First OTA output common-mode loop phase margin
+     - >= 45 deg
+     - 100.4
+     - 101.2
+     - 100.6
+     - extracted (ota1_loop)
+   * - First integrator settling to 0.1 % of a full-scale step
+     - <= 80 ns
+     - 61.6
+     - 76.3
+     - 54.1
+     - extracted (int1_step)
+   * - Trim span each side, referred to the modulator input
+     - >= 15 mV
+     - 19.2
+     - 17.2
+     - 22.3
+     - extracted first integrator (trim); the specification asks for the schematic, and the trim sits in the drawn OTA
+   * - Second integrator differential loop phase margin
+     - >= 45 deg
+     - 65.9
+     - 67.3
+     - 64.8
+     - schematic (ota2_loop)
+   * - Second OTA common-mode loop phase margin
+     - >= 45 deg
+     - 87.5
+     - 87.6
+     - 87.5
+     - schematic (ota2_loop)
+   * - Narrowest clock phase, high at half supply
+     - >= 90 ns
+     - 97.0
+     - 95.6
+     - 97.7
+     - schematic (clock)
+   * - Narrowest gap between opposite phases
+     - >= 0 ns
+     - 0.31
+     - 0.50
+     - 0.22
+     - schematic (clock)
+   * - Reference current 10 us after a 10 us supply ramp
+     - >= 2.5 uA
+     - 5.14
+     - 4.65
+     - 5.72
+     - schematic (bias_start)
+   * - Ones-density error at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows
+     - <= 0.03
+     - 0.0047
+     - 0.0086
+     - 0.0125
+     - extracted first integrator, other cells schematic, logic in co-simulation (top)
+   * - Tone SNDR on transistors, -2 dBFS at 4.88 kHz, 512 cycles, sinc3 and sine fit
+     - >= 75 dB
+     - 93.1
+     - not run
+     - not run
+     - extracted first integrator (tone), tt only
+   * - Power from the supply and the references, converting
+     - <= 500 uW
+     - 422.0
+     - (315.0)
+     - (559.4)
+     - extracted first integrator (top), judged at tt
+   * - Input offset after calibration, 20 mismatch samples, worst
+     - <= 1.5 mV
+     - 0.68
+     - 0.68
+     - 0.90
+     - model, offsets and trim steps from each sample's extracted first integrator (cal)
+   * - SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references
+     - >= 80 dB
+     - 81.33
+     - 81.20
+     - 80.04
+     - model (sndr), 262,144 cycles
+   * - Ones density, model against transistors, -6 dBFS dc over 256 cycles, trim at 5'b10000
+     - <= 0.02
+     - 0.0039
+     - 0
+     - 0.0039
+     - model and extracted first integrator (agree)
+   * - Self-checking calibration bench failures (38 cases)
+     - 0
+     - 0
+     - --
+     - --
+     - RTL in Icarus (logic)
+   * - Outputs unknown after reset (2,145 checks)
+     - 0
+     - 0
+     - --
+     - --
+     - RTL in Icarus (logic)
+   * - Routing and DRC violations after the OpenROAD flow
+     - 0
+     - 0
+     - --
+     - --
+     - sg13g2_stdcell (flow)
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - >= 0 ns
+     - 98.55
+     - --
+     - --
+     - sg13g2_stdcell (flow)
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - >= 0 ns
+     - 0.13
+     - --
+     - --
+     - sg13g2_stdcell (flow)
+
+Stretch rows, printed and not gating:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 10 10 10 22
+
+   * - Row
+     - Aim
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source (bench)
+   * - SNDR stretch
+     - >= 86 dB
+     - 81.33
+     - 81.20
+     - 80.04
+     - model (sndr); unmet
+   * - Calibration time
+     - <= 10 ms
+     - 8.23
+     - 8.23
+     - 8.23
+     - model (cal)
+   * - Input offset before calibration, sigma of 20 samples (mean)
+     - reported
+     - 0.35 mV (0.54)
+     - --
+     - --
+     - extracted first integrator (cal)
+
+The stretch SNDR of 86 dB lies above what the loop's quantization allows: a difference-equation run of this loop
+gave 83.3 to 83.5 dB with ideal integrators and no noise, so the row stays unmet by design.
+
+Model
+-----
+
+``rtl/modulator_model.sv`` is a real-number SystemVerilog model of the loop, one update a clock cycle. Each
+transfer settles through slewing and one pole with the first OTA's measured slew rate and unity-gain bandwidth,
+leaks with both OTAs' finite gain (the first OTA's gain falls from its centre value to the one measured at
++/-0.25 V a side), and the trim moves the input-referred offset by its five measured bit steps, with sign. Noise
+is added at the input from seeded draws: kT/C of Cin1 and Cdac1, the first OTA's in-band flicker (shaped as 1/f
+from ten one-pole processes) and white parts, and its sampled wideband term, all estimates from ``.noise``. Each
+reference reaches the DAC through its source resistance and decoupling, so the charge that Cin1 draws, which
+depends on the input, makes the reference droop.
+
+The model's command benches (sndr, cal, agree) run the block benches at their own corner first and pass the
+figures to the model. From the CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter (source)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Cin1, Cdac1, Ci1 (pF), from the extracted sc1 and an ac run of each unit size
+     - 2.413, 0.603, 12.06
+     - 2.653, 0.663, 13.26
+     - 2.173, 0.543, 10.87
+   * - Summing-node parasitic Cp1 (pF), ota1_noise
+     - 1.145
+     - 1.117
+     - 1.177
+   * - First OTA gain at the centre and at +/-0.25 V a side (dB), ota1_ac
+     - 74.8, 64.3
+     - 74.7, 61.6
+     - 70.6, 60.9
+   * - First OTA unity-gain frequency (MHz), ota1_ac
+     - 36.4
+     - 33.2
+     - 35.4
+   * - First OTA slew rate, differential (V/us), ota1_slew
+     - 21.2
+     - 16.4
+     - 24.2
+   * - Second OTA gain, worst over its swing (dB), ota2_ac
+     - 56.1
+     - 55.2
+     - 54.3
+   * - Offset at the input, trim at 16 (mV), ota1_ac x noise gain
+     - 0.60
+     - 0.54
+     - 0.70
+   * - First OTA flicker in band at the input (V^2), ota1_noise
+     - 6.9e-11
+     - 6.4e-11
+     - 9.2e-11
+   * - First OTA white noise in band at the input (V^2), ota1_noise
+     - 6.0e-12
+     - 4.0e-12
+     - 5.4e-11
+   * - First OTA sampled wideband term (V^2), ota1_noise
+     - 1.91e-10
+     - 1.52e-10
+     - 2.49e-10
+
+The agreement row compares the model with the transistors on the same input: -6 dBFS dc for 256 cycles after
+20 start cycles with the trim at 5'b10000. The model runs without its noise there, since the transient is
+noiseless.
+
+Noise budget
+------------
+
+In-band power at the modulator input for the -2 dBFS tone (0.1136 V^2 of signal). The first OTA's terms are
+estimates from ``.noise`` on the schematic OTA (ota1_noise), kT/C is computed from the capacitors of the
+extracted sc1, and quantization with finite gain, settling and distortion are what the model's SNDR leaves
+after the other terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Term (V^2 at the input, in band)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - kT/C of Cin1 and Cdac1
+     - 0.86e-10
+     - 0.71e-10
+     - 1.09e-10
+   * - First OTA, flicker and white in band
+     - 0.75e-10
+     - 0.68e-10
+     - 1.46e-10
+   * - First OTA, sampled wideband
+     - 1.91e-10
+     - 1.52e-10
+     - 2.49e-10
+   * - Quantization with finite gain, settling, distortion (what the model's SNDR leaves)
+     - 4.84e-10
+     - 5.72e-10
+     - 6.22e-10
+   * - Total, from the model's SNDR
+     - 8.37e-10 (81.33 dB)
+     - 8.62e-10 (81.20 dB)
+     - 11.3e-10 (80.04 dB)
+
+The first OTA's two terms miss their own rows (8 uVrms and 1.5e-10 V^2) at fast_hot, and the sampled term at tt
+as well; three recorded sizing attempts did not reach them. The model's SNDR still meets the 80 dB row at every
+corner, with 0.04 dB to spare at fast_hot. The flicker part below 57 Hz falls in the spectrum's three dc bins,
+which the SNDR leaves out, so about 15 % of the flicker power is not counted.
+
+Reference source resistance
+---------------------------
+
+Cin1 takes a reference charge of Cin1 x (0.3 V - x/2) each cycle, which depends on the input, so a reference with
+source resistance droops with the signal and adds a third harmonic. The references must therefore come from at
+most 20 ohm with 1 nF of decoupling at each pin; the sndr row is judged with 20 ohm in the model. The model's
+SNDR against the resistance at tt (make datasheet-plots, the same parameters as the sndr row at tt, one noise seed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source resistance (ohm)
+     - 0
+     - 10
+     - 20
+     - 50
+     - 100
+     - 200
+     - 500
+     - 1000
+   * - SNDR (dB)
+     - 81.33
+     - 81.33
+     - 81.33
+     - 81.50
+     - 80.72
+     - 76.77
+     - 65.50
+     - 57.88
+
+Up to 50 ohm the droop recovers within p2 and the SNDR moves only with the loop's own spread (about 0.15 dB from
+one record to the next). From 100 ohm the droop no longer recovers within p2, and the SNDR falls below the row
+at about 110 ohm (between the 100 and 200 ohm points), so the 20 ohm limit keeps a factor of five.
+
+.. image:: reference_resistance.png
+
+Calibration over mismatch
+-------------------------
+
+The cal bench runs, for each of 20 fixed-seed mismatch samples at each corner, the first integrator's offset
+bench (the sample's offset at the modulator input with the trim at 16 and its five bit steps, extracted ota1 and
+sc1), then the whole wake-up calibration on the model with the product's window of 8192 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - 20 samples each
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Offset before, mean and sigma (mV)
+     - 0.54, 0.35
+     - 0.49, 0.36
+     - 0.61, 0.35
+   * - Offset after, mean and worst (mV)
+     - 0.38, 0.68
+     - 0.34, 0.68
+     - 0.46, 0.90
+   * - End codes
+     - 15, 16
+     - 15, 16
+     - 15, 16
+   * - Trim left beyond the offset at the nearer end, worst (LSB)
+     - 14.8
+     - 14.8
+     - 14.9
+   * - Smallest bit step, worst (mV)
+     - 1.17
+     - 1.06
+     - 1.34
+
+The trim LSB is 1.08 to 1.38 mV at the input over the samples and corners, so the residual stays within about
+half an LSB plus the threshold's shift of 0.73 mV (4 counts) and the count noise. The mismatch offsets are small
+against the span, so every sample ends at code 15 or 16; the logic bench covers offsets across and beyond the
+whole span.
+
+.. image:: calibration_residual.png
+
+First OTA and first integrator
+------------------------------
+
+.. image:: ota1_gain_phase.png
+
+.. image:: int1_step.png
+
+.. image:: model_spectrum.png
+
+Layout
+------
+
+The first integrator is drawn by ``layout/int1.py`` with the kit's PCells: the input pair as a common-centroid
+ABBA row between dummies, the cross-coupled loads as one matched row, and Cin1, Cdac1 and Ci1 of both sides as one
+common-centroid array of 0.6 pF units inside a dummy ring. DRC is clean and LVS matches in the first integrator's
+configuration (signoff/int1.toml) of the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Wiring capacitance (extracted)
+   * - ota1
+     - 284.0 x 165.8 um
+     - 2,292 fF
+   * - sc1
+     - 306.4 x 278.6 um
+     - 1,803 fF
+
+.. image:: int1_ota1_layout.png
+
+.. image:: int1_sc1_layout.png
+
+The calibration logic goes through OpenROAD-flow-scripts on sg13g2_stdcell (``scripts/flow.sh``): 408
+cells on a 155 um square, routed with 0 violations, worst setup slack 98.55 ns and worst
+hold slack 0.13 ns over the slow and fast Liberty corners with a 5 % derate. The KLayout deck's density
+and coverage rules are left out of the violation count, because a block of this size cannot meet a die-level fill
+density on its own.
+
+Open items
+----------
+
+The first OTA's two noise rows (in-band noise at its own input and the sampled term) stay unmet after three
+recorded attempts; their figures are in the noise budget above. At three crossings of the ranges, run once
+outside CI, the first OTA's bandwidth (28.3 MHz at ff, 1.32 V, 70 C with wcs passives), the first integrator's
+margin (40.9 deg at ss, 1.08 V, 0 C with bcs passives) and the second OTA's swing gain (48.8 dB at ff, 1.08 V,
+70 C) miss. The sinc decimator and the contact-microphone input range are later products.

@@ -7,7 +7,9 @@ wake-up a calibration shorts the inputs, counts ones and sets a five-bit current
 that drifts with battery voltage and body temperature is cancelled each time.
 
 Every block is a hand-written ngspice netlist of sg13_lv MOS, cap_cmim and rppd devices. The calibration logic is
-synthesisable SystemVerilog and runs in the transistor benches through ngspice's d_cosim with Icarus Verilog.
+synthesisable SystemVerilog and runs in the transistor benches through ngspice's d_cosim with Icarus Verilog. A
+real-number SystemVerilog model of the loop, whose parameters come from the block benches at each corner, serves
+the long records (SNDR, calibration). The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -46,10 +48,13 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 ## Results
 
-Figures from the CI run of commit 5063712 (`.ci/run` on a clean clone, which runs every configuration in
-`signoff/` side by side, 23:04 to 23:48, 2,638 s), at the corners of the specification: tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The benches that hold the first integrator (ota1_ac,
-ota1_loop, int1_step, int1_plate, int1_offset, trim, resonator, wake, top and tone) simulate ota1 and sc1 from
+Figures from the CI run of commit 03ea72a (`.ci/run` on a clean clone, which runs every configuration in
+`signoff/` side by side, 01:52 to 02:44, 2,952 s), at the corners of the specification: tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The modulator's configuration ended in SIGNOFF PASS
+with both of its planted faults caught, the first integrator's in SIGNOFF PASS with both of its faults caught, and
+the first OTA's schematic configuration in SIGNOFF OPEN on its two noise rows. The benches that hold the first
+integrator (ota1_ac, ota1_loop, int1_step, int1_plate, trim, resonator, wake, top, tone, agree and the offset
+bench inside cal) simulate ota1 and sc1 from
 their extracted layout, capacitance only, with Magic's parallel fingers merged into one device each (`make
 merged`, scripts/merge_fingers.py), and every other cell from its schematic; they are marked "extracted" below.
 The other benches run on schematics. The noise figures are estimates from .noise on the schematic. "not run" marks
@@ -72,6 +77,17 @@ a corner at which no row asks for the bench. The resonator row is judged in the 
 | Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00469 | 0.00859 | 0.0125 | top | extracted |
 | Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 93.1 | not run | not run | tone | extracted |
 | Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | 559.4 | top | extracted |
+| Input offset after calibration, worst of 20 mismatch samples | <= 1.5 mV | 0.68 | 0.68 | 0.90 | cal | model, offsets from the extracted first integrator |
+| SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references | >= 80 dB | 81.33 | 81.20 | 80.04 | sndr | model |
+| Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0.0039 | 0 | 0.0039 | agree | model and extracted |
+| Self-checking calibration bench failures (38 cases) | 0 | 0 | | | logic | RTL |
+| Outputs unknown after reset (2,145 checks) | 0 | 0 | | | logic | RTL |
+| Routing and DRC violations after the OpenROAD flow | 0 | 0 | | | flow | sg13g2_stdcell |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 98.55, 0.13 | | | flow | sg13g2_stdcell |
+
+Stretch rows, printed and not gating: SNDR of 86 dB (81.33, 81.20 and 80.04 dB, unmet, since quantization alone
+allows about 83.4 dB in this loop), calibration within 10 ms (8.23 ms at every corner) and the offset before
+calibration (sigma 0.35 mV over 20 samples at tt).
 
 The step, trim and resonator benches read shorter records since commit 5063712 (design notes): the step bench
 reads the transfer at cycle 16 instead of 30, which settles 1.9 ns slower at slow_cold (76.3 ns against 74.4 ns)
@@ -79,8 +95,7 @@ while the output common mode still approaches its value, and the trim and resona
 instead of 30 to 50 (trim span 0.03 to 0.15 mV smaller). The wake-up bench takes the trapezoidal rule, which moved
 its common-mode figures by at most 0.03 mV.
 
-The model's rows (SNDR, calibrated offset, agreement), the logic's rows and the flow's rows are later work and
-stand in `signoff/pending`. Power is judged at tt, as the specification states it; the top bench prints it at the
+Power is judged at tt, as the specification states it; the top bench prints it at the
 other corners too. The tone bench runs at tt alone.
 
 The first OTA's own rows and the project's own rows, from the same run:
@@ -99,43 +114,64 @@ The first OTA's own rows and the project's own rows, from the same run:
 | First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
 | First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
 
+### Model
+
+`rtl/modulator_model.sv` is a real-number SystemVerilog model of the loop, one update a cycle, run in Icarus. Each
+transfer settles through slewing and one pole with the first OTA's slew rate and unity-gain bandwidth and leaks
+with both OTAs' gain; the first OTA's gain falls from its centre value to the one measured at +/-0.25 V a side.
+The trim moves the input-referred offset by its five measured bit steps, with sign. Noise is added at the input
+from seeded draws: kT/C of Cin1 and Cdac1, the first OTA's flicker (shaped as 1/f) and white parts in band and its
+sampled wideband term, all estimates from .noise. Each reference reaches the DAC through its source resistance
+and 1 nF of decoupling, so the input-dependent charge that Cin1 draws makes it droop.
+
+The model has no stored parameters. Each command bench (`scripts/model_bench.py`) first runs, at its own corner
+and through signoff's header and netlist, the block benches that give them: ota1_ac (gain, swing gain,
+bandwidth), ota1_slew, ota2_ac, ota1_noise (on the schematic OTA, whose devices it splits), an ac run of each
+cap_cmim size with the units counted in the extracted sc1, and for the calibration the first integrator's offset
+bench with the sample's own mismatch. The sndr bench converts 262,144 cycles, the cal bench runs the product's
+calibration (WINDOW 8192) with offset_cal.sv driving the model's trim, and the agree bench runs its own
+whole-modulator transient with the trim held at 5'b10000 and compares densities with the model, whose noise is
+off there because the transient is noiseless. The datasheet (doc/datasheet.rst) lists the parameters at each
+corner. The model's SNDR of one record moves by about 0.15 dB with a change in the input's last digits (design
+notes), which is the size of the margin at fast_hot (80.04 dB).
+
 ### Noise budget
 
-The budget of the plan (Noise and SNDR budget, in the architecture) is summed at each corner with the first OTA's
-two terms from the ota1_noise bench of the CI run, both estimates from .noise on the schematic. The in-band term
-reaches the modulator input with the noise gain of 1.25. Quantization with both OTAs' finite gain (5.8e-10 V^2),
-kT/C of the input and DAC capacitors (1.0e-10 V^2, its 70 C value at every corner), the second integrator
-(0.05e-10 V^2) and settling and distortion (0.36e-10 V^2) are the plan's figures, not measured here. The signal at
--2 dBFS is 0.1136 V^2.
+In-band power at the modulator input at -2 dBFS (0.1136 V^2 of signal), from the CI run. kT/C comes from the
+extracted capacitors, the first OTA's terms from the ota1_noise bench (estimates from .noise on the schematic),
+and the last line is what the model's SNDR leaves for quantization with finite gain, settling and distortion.
 
 | Term (V^2 at the input, in band) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Quantization, kT/C, second integrator, settling (plan) | 7.21e-10 | 7.21e-10 | 7.21e-10 |
-| First OTA in band, (1.25 x in-band noise)^2 | 0.75e-10 | 0.68e-10 | 1.45e-10 |
-| First OTA sampled wideband term | 1.91e-10 | 1.52e-10 | 2.49e-10 |
-| Total | 9.87e-10 | 9.40e-10 | 11.15e-10 |
-| SNDR estimate | 80.61 dB | 80.82 dB | 80.08 dB |
+| kT/C of Cin1 and Cdac1 | 0.86e-10 | 0.71e-10 | 1.09e-10 |
+| First OTA, flicker and white in band (1.25 x its own input) | 0.75e-10 | 0.68e-10 | 1.46e-10 |
+| First OTA, sampled wideband term | 1.91e-10 | 1.52e-10 | 2.49e-10 |
+| Quantization, settling, distortion (from the model's SNDR) | 4.84e-10 | 5.72e-10 | 6.22e-10 |
+| Total, model's SNDR | 8.37e-10 (81.33 dB) | 8.62e-10 (81.20 dB) | 11.3e-10 (80.04 dB) |
 
-The estimate reaches 80.5 dB at tt and slow_cold but not at fast_hot (80.08 dB), where the margin to the 80 dB row
-is under 0.1 dB, because the first OTA's two noise rows are unmet there. Three recorded attempts (reviews/ota1_noise and the design notes) show them
-out of reach by sizing.
+The first OTA's two noise rows stay unmet at fast_hot (and the sampled term at tt), and three recorded attempts
+(reviews/ota1_noise and the design notes) show them out of reach by sizing; the model's SNDR still meets the
+80 dB row at every corner. The three dc bins that the SNDR leaves out hold the flicker below 57 Hz, about 15 % of
+its in-band power.
 
 ### Mismatch
 
-The int1_offset bench steps one first integrator, with its own bias cell, through trim codes 16, 17, 18, 20, 24, 0
-and 31 with the input shorted, and refers the summing node at the end of each transfer to the modulator input. The
-comparator_offset bench ramps the comparator's input from -25 to +25 mV over 100 strobes. Both run 20 fixed-seed
-mismatch samples at tt in the CI run.
+The cal bench runs, for each of 20 fixed-seed mismatch samples at each corner, the offset bench
+(benches/int1_offset.sp), which steps one first integrator, with its own bias cell, through trim codes 16, 17, 18,
+20, 24, 0 and 31 with the input shorted and refers the summing node at the end of each transfer to the modulator
+input, and then calibrates the model with those figures. The comparator_offset bench ramps the comparator's input
+from -25 to +25 mV over 100 strobes, 20 samples at tt.
 
-| Figure (20 samples, tt) | Value | Row |
-|---|---|---|
-| First integrator offset at the modulator input, trim at 16, sigma (mean) | 0.35 mV (0.54 mV) | int1_offset_sigma, printed |
-| Trim range left beyond the offset at the nearer end, worst sample | 14.8 LSB (limit >= 2) | trim_cover |
-| Smallest trim bit step, worst sample (LSB step, MSB step 19.1 to 19.3 mV) | 1.17 mV (limit > 0) | trim_monotonic |
-| Comparator input offset, sigma (mean) | 4.1 mV (-0.31 mV), in 0.5 mV steps of the ramp | comparator_offset_sigma, printed |
+| Figure (20 samples) | tt | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| Offset before calibration, mean and sigma | 0.54, 0.35 mV | 0.49, 0.36 mV | 0.61, 0.35 mV | offset_before_cal (tt), printed |
+| Offset after calibration, mean and worst | 0.38, 0.68 mV | 0.34, 0.68 mV | 0.46, 0.90 mV | offset_after_cal, <= 1.5 mV |
+| Trim range left beyond the offset at the nearer end, worst | 14.8 LSB | 14.8 LSB | 14.9 LSB | trim_cover, >= 2 |
+| Smallest trim bit step, worst | 1.17 mV | 1.06 mV | 1.34 mV | trim_monotonic, > 0 |
+| Comparator input offset, sigma | 4.2 mV | not run | not run | comparator_offset_sigma, printed |
 
-The sigmas here are the sample standard deviations of the 20 values that the run's samples printed. These offsets
-and bit steps are what the model's calibration will take.
+Every sample ends on code 15 or 16, since the offsets are small against the trim's span; the logic bench covers
+offsets across and beyond the whole span. The sigmas are sample standard deviations of the 20 printed values.
 
 ### Tone
 
@@ -185,14 +221,23 @@ short, waits 128 cycles, and then runs five steps of 16 settling cycles and one 
 (WINDOW = 8192 in the product; the co-simulation uses a 32-cycle wait, 8 settling cycles and WINDOW = 32). A step keeps its trial bit when the count is below
 WINDOW/2 plus half a trim LSB in counts (4 at 8192), and a count exactly at the threshold clears it.
 
+The logic bench (tb/offset_cal_tb.sv) runs offset_cal around the model in 38 cases: offsets from -25 to +25 mV
+across and beyond the trim's span, a second start during the wait and during a step, start held high, reset in
+the wait and in a step, and exact threshold ties from a bit source with a known count of ones in each window. Each
+case checks the end code and the residual. The reset test (tb/offset_cal_reset_tb.sv) fails on any unknown output
+after reset and through the first cycles. `scripts/flow.sh` takes the logic through OpenROAD-flow-scripts on
+sg13g2_stdcell with the slow and fast Liberty corners and a 5 % derate (flow/); the KLayout deck's density and
+coverage rules are left out of its violation count, because a 155 um block cannot meet a die's fill density alone.
+
 ## Set-up
 
 On a machine of this project's kind (Debian with ngspice 45 and its d_cosim, Icarus Verilog 13, Magic, Netgen,
-KLayout, Python 3 and the `signoff` command, with the IHP SG13G2 PDK under `PDK_ROOT`), two commands do everything:
+KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 and the `signoff` command, with the
+IHP SG13G2 PDK under `PDK_ROOT`), two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make install conversion` | Installs the Python packages of `requirements.txt`, builds the co-simulation image of the calibration logic and runs the main job: a transistor-level conversion of a -2 dBFS tone at the typical corner (the tone bench), with its bitstream plot in `build/conversion/conversion.png` |
+| `make install conversion` | Installs the Python packages of `requirements.txt`, draws and extracts the first integrator and runs the main job: the sndr bench at the typical corner, which simulates the block benches that give the model its parameters and then converts a -2 dBFS tone on the model for 262,144 cycles (about 30 s), with its spectrum and SNDR in `build/conversion/model_spectrum.png` |
 | `make install test` | Runs the tests of the measurement code, draws the first integrator and then runs every configuration in `signoff/` side by side, whole, at every corner; this is what `.ci/run` calls |
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is the verdict, and only a last
@@ -203,6 +248,9 @@ Longer records are make targets outside CI, with their configurations in `review
 
 | Target | What it records |
 |---|---|
+| `make conversion-transistor` | the same kind of conversion on transistors (the tone bench, about 40 minutes of one core), with its bitstream plot |
+| `make datasheet-plots` | the datasheet's pictures in doc/, from runs in build/datasheet |
+| `make flow` | the OpenROAD flow of the calibration logic alone, in build/flow |
 | `make crossings` | each block's shortest bench at the three crossings (doc/crossings.rst) |
 | `make tone-record` | the full-period tone at tt, with 10 ohm and with 20 ohm and 1 nF references (`make -j2` runs both) |
 | `make solver-check`, `make xtrtol-check` | the solver settings of the long benches against the defaults, bits and y1 compared |
@@ -217,36 +265,36 @@ Longer records are make targets outside CI, with their configurations in `review
 | `netlists/` | Parent netlists (first and second integrator, modulator top level), included by the benches |
 | `benches/` | ngspice benches, each printing its figures as `name = value` |
 | `layout/` | The drawing script of ota1 and sc1, its make rules and the picture script |
-| `rtl/` | Calibration logic (`offset_cal.sv`) and its co-simulation shell |
-| `scripts/` | Bitstream measurement (density, sinc3, sine fit, whole-period spectrum, solver comparison), the conversion plot, and the merge of parallel fingers in the extracted netlists |
+| `rtl/` | Calibration logic (`offset_cal.sv`), its co-simulation shell and the real-number model of the loop (`modulator_model.sv`) |
+| `tb/` | Icarus benches: the model's conversion and calibration, the logic's self-checking bench and its reset test |
+| `flow/` | OpenROAD-flow-scripts configuration and constraints of the calibration logic |
+| `scripts/` | The model's command benches (`model_bench.py`), the logic bench and the flow's report reader, bitstream measurement (density, sinc3, sine fit, whole-period spectrum, solver comparison), the plots, and the merge of parallel fingers in the extracted netlists |
 | `signoff/` | Sign-off configurations, the locked limits and the list of open items |
 | `reviews/` | Configurations and decks of the records outside CI, and the records of the first OTA's noise attempts |
-| `doc/` | Design review table, design notes, crossings and pictures |
+| `doc/` | Datasheet, design review table, design notes, crossings and pictures |
 | `tests/` | Tests of the measurement code with their cases, and the planted faults |
 
 ## Simulation time
 
-The CI run of commit 5063712 (`.ci/run` on a clean clone, on this machine's eight cores) took 2,638 s (44.0
-minutes), under the 45-minute limit and well over the 30-minute aim. From its run folders' times: the tone bench
-started 5.9 minutes in, when the first integrator's step benches freed a place, and ran 38 minutes; the top bench
-started at 4.3 minutes (tt, slow_cold) and 5.8 minutes (fast_hot) and ran 38 minutes at each corner; every other
-bench had finished by 32 minutes, and the first integrator's configuration, with its two faults, by 14 minutes.
-The run is therefore as long as the top and tone benches (about 500 and 577 cycles of the whole modulator on the
-extracted first integrator, 4 to 4.5 s of one core a cycle) plus the minutes before signoff gives them a place,
-which follow the locked rows' order. The CI run of the commit before (d35bc16) took 3,199 s.
+The CI run of commit 03ea72a (`.ci/run` on a clean clone, on this machine's eight cores) took 2,952 s (49.2
+minutes), over the 45-minute limit and far over the 30-minute aim. The run before the model's benches (commit
+5063712) took 2,638 s. The eight cores stayed busy for nearly the whole run, so its length follows the total work:
+the top bench at three corners and the tone bench (about 34 minutes each, from 4 to 5 minutes in), 63 runs of the
+cal bench (4,282 s of one core in all, mostly the first integrator's offset transient), the agree bench's three
+whole-modulator transients (about 17.5 minutes each), which signoff starts after the cal runs in the locked rows'
+order, 28 minutes in, and the wake-up bench, whose own rows come after every locked row and which ended last, at
+about 48 minutes. The first integrator's configuration, with its two faults, was done at 11 minutes.
 
-What brought it down, each measured in the design notes: KLU for every transistor bench except the top bench and
-the first OTA's schematic configuration (noise and headroom) (7 to 16 % less time, the same bits); the trapezoidal rule for the wake-up bench; the step bench
-stopping after 16 cycles and the trim and resonator benches reading cycles 10 to 30, so that the long benches get
-their places sooner; and the project's own rows ordered longest bench first. The top bench stays on Sparse and
-gear, and the tone bench on gear with chgtol=5e-14: KLU (top), the trapezoidal rule (top and tone) and
-chgtol=1e-13 (tone, with and without a 5 ns largest step) each stopped one of them with a timestep too small.
-Earlier changes brought the run down from more than 120 minutes (commit d4bd538): parallel fingers of the extracted first OTA and sc1 merged (321 and 56 MOSFETs into 65
-and 36, every wiring capacitor kept), chgtol=5e-14 for the top and tone benches (make solver-check), the resonator
-bench and its fault in the first integrator's configuration, and traces only for what the scripts read.
+What kept the additions small, each measured in the design notes: the offset bench reads one cycle a code and has
+a 4 ns step ceiling (figures within 0.2 %), the comparator's offset bench a 2 ns ceiling (the same offsets in a
+third of the time), the slew bench a 0.2 ns step (the same slew rate), and the offset bench's own rows moved onto
+the cal bench, which runs it anyway. Earlier changes are in the design notes too: KLU for every transistor bench
+except the whole-modulator top and agree benches and the first OTA's schematic configuration, the trapezoidal rule
+for the wake-up bench, merged fingers in the extracted cells, chgtol=5e-14 for the long benches, and traces only
+for what the scripts read.
 
 ## Open items
 
-The real-number model, the OpenROAD flow of the calibration logic, two of the four planted faults and the datasheet
-are later work. They, the first OTA's two noise rows and three crossing misses are listed with their reasons in
-`signoff/pending`.
+The first OTA's two noise rows and three crossing misses are listed with their reasons in `signoff/pending`; the
+stretch SNDR of 86 dB is unmet and gates nothing. Every part of the specification is built. CI's wall time is over
+its 45-minute limit (above).
