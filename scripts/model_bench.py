@@ -18,7 +18,6 @@ import dsm_measure  # noqa: E402
 F_CLK = 5e6
 FULL_SCALE = 0.6
 BAND = 25e3
-# low-frequency noise gain of the first OTA at the modulator input, (Cin1 + Cdac1 + Cg) / Cin1
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
