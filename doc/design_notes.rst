@@ -177,11 +177,18 @@ Second OTA's centre gain under mismatch (cal, tt samples)
    and read 56.2 and 56.3 dB in the same samples. The model now takes the worst gain over the swing for the
    second OTA at every output level.
 
-SNDR of one record moves by about 0.3 dB with the input (sndr, fast_hot)
+SNDR of one record moves by up to 0.6 dB with small changes (sndr, all corners)
    The model at fast_hot gave 80.35 dB with the tone's amplitude written to nine digits, 80.21 dB with seven and
    80.50 dB with five (same parameters, same noise seed, 262,144 cycles). The loop's quantization noise follows
-   the input chaotically, so one record carries a spread of about 0.15 dB either way. The sndr row is judged on
-   one record with a fixed amplitude and seed, and at fast_hot the margin to 80 dB is of that size.
+   any change chaotically: the reference fix below, which moves the DAC level by microvolts, took the three
+   corners from 81.33, 81.20 and 80.04 dB (CI run of 03ea72a) to 80.94, 81.90 and 80.61 dB (hand runs). One record
+   therefore carries a spread of about half a decibel, and the sndr row's margin at fast_hot is of that size. The
+   row is judged on one record with a fixed amplitude and seed, as the specification asks.
+
+Reference droop read after its recovery (model)
+   The first model let each reference recover through p1 before the DAC level was read, so the plates took a
+   reference that had already recovered, and the droop that the shared capacitor causes was understated. The DAC
+   level is now read at the end of p2, and the node recovers through p1 after it.
 
 CI time with the model's benches (whole run)
    The model's benches add 63 cal runs (each the first integrator's offset transient and the block benches) and

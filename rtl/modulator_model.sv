@@ -121,16 +121,22 @@ module modulator_model #(
         return ((delta < 0.0) ? -1.0 : 1.0) * slew * tau * $exp(-(t - t_slew) / tau);
     endfunction
 
-    // A reference node after one cycle: charge shared with the plates that it takes in p2, then recovery
-    // through R_REF for the rest of p2 with the plates on and for p1 without them.
-    function automatic real reference_after(input real node, input real nominal, input real plates_c,
-                                            input real plates_q);
+    // A reference node at the end of p2: charge shared with the plates that it takes, then recovery through
+    // R_REF with the plates on. The plates end at this voltage.
+    function automatic real reference_end_of_p2(input real node, input real nominal, input real plates_c,
+                                                input real plates_q);
         real shared;
-        shared = (C_REF * node + plates_q) / (C_REF + plates_c);
         if (R_REF <= 0.0)
             return nominal;
-        shared = nominal + (shared - nominal) * $exp(-T_PHASE / (R_REF * (C_REF + plates_c)));
-        return nominal + (shared - nominal) * $exp(-(1.0 / F_CLK - T_PHASE) / (R_REF * C_REF));
+        shared = (C_REF * node + plates_q) / (C_REF + plates_c);
+        return nominal + (shared - nominal) * $exp(-T_PHASE / (R_REF * (C_REF + plates_c)));
+    endfunction
+
+    // and its further recovery through p1, with the plates off
+    function automatic real reference_end_of_p1(input real node, input real nominal);
+        if (R_REF <= 0.0)
+            return nominal;
+        return nominal + (node - nominal) * $exp(-(1.0 / F_CLK - T_PHASE) / (R_REF * C_REF));
     endfunction
 
     initial begin
@@ -191,9 +197,11 @@ module modulator_model #(
         plates_c   = CIN1 + CDAC1 + CDAC2;
         p_plates_q = CIN1 * (q ? vinp_plate : vinn_plate) + (CDAC1 + CDAC2) * VCM;
         n_plates_q = CIN1 * (q ? vinn_plate : vinp_plate) + (CDAC1 + CDAC2) * VCM;
-        refp       = reference_after(refp, VREFP, plates_c, p_plates_q);
-        refn       = reference_after(refn, VREFN, plates_c, n_plates_q);
+        refp       = reference_end_of_p2(refp, VREFP, plates_c, p_plates_q);
+        refn       = reference_end_of_p2(refn, VREFN, plates_c, n_plates_q);
         vdac       = v * (refp - refn);
+        refp       = reference_end_of_p1(refp, VREFP);
+        refn       = reference_end_of_p1(refn, VREFN);
 
         // First integrator. With finite gain the summing node holds -y1/A, so the charge that it keeps from
         // p1 to p2 leaks a little of y1 at each transfer.
