@@ -8,18 +8,18 @@ counts ones over 8192-cycle windows and sets a five-bit current trim in the firs
 cancelled each time the chip wakes.
 
 On the real-number model, whose parameters come from transistor-level block benches at each corner, it reaches
-81.3 dB SNDR at tt and 80.0 (fast_hot) dB at the worst corner for a 2.44 kHz tone at -2 dBFS. It draws
+80.9 dB SNDR at tt and 80.6 dB at the worst corner (fast_hot) for a 2.44 kHz tone at -2 dBFS. It draws
 422 uW at tt from the supply and the references while converting, and the calibration leaves at most
 0.90 mV of offset at the input over 60 mismatch samples, in 8.23 ms.
 
 Every figure below names its source: the model, the schematic, or the extracted layout of the first integrator
 (ota1 and sc1, capacitance only). Unless a row says otherwise, the figures come from the CI run of commit
-03ea72a (2026-12-24, 2,952 s, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
+fa51899 (2026-12-24, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
 capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Noise figures of the clocked circuit are estimates from
 ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in a transient. The
 pictures are made by ``make datasheet-plots`` (scripts/plot_datasheet.py) from its own runs of the same benches on
 the same circuits, at tt and, for the calibration residuals, 20 samples at each corner; each names its bench and
-netlist in its footnote, and their figures equal those of the CI run (SNDR 81.33 dB at tt, worst residual 0.68,
+netlist in its footnote, and their figures equal those of the CI run (SNDR 80.94 dB at tt, worst residual 0.68,
 0.68 and 0.90 mV).
 
 Block diagram
@@ -233,9 +233,9 @@ Rows of the specification, each judged at every corner unless the row names one.
      - model, offsets and trim steps from each sample's extracted first integrator (cal)
    * - SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references
      - >= 80 dB
-     - 81.33
-     - 81.20
-     - 80.04
+     - 80.94
+     - 81.90
+     - 80.61
      - model (sndr), 262,144 cycles
    * - Ones density, model against transistors, -6 dBFS dc over 256 cycles, trim at 5'b10000
      - <= 0.02
@@ -288,9 +288,9 @@ Stretch rows, printed and not gating:
      - Source (bench)
    * - SNDR stretch
      - >= 86 dB
-     - 81.33
-     - 81.20
-     - 80.04
+     - 80.94
+     - 81.90
+     - 80.61
      - model (sndr); unmet
    * - Calibration time
      - <= 10 ms
@@ -405,17 +405,18 @@ after the other terms.
      - 1.52e-10
      - 2.49e-10
    * - Quantization with finite gain, settling, distortion (what the model's SNDR leaves)
-     - 4.84e-10
-     - 5.72e-10
-     - 6.22e-10
+     - 5.62e-10
+     - 4.42e-10
+     - 4.83e-10
    * - Total, from the model's SNDR
-     - 8.37e-10 (81.33 dB)
-     - 8.62e-10 (81.20 dB)
-     - 11.3e-10 (80.04 dB)
+     - 9.14e-10 (80.94 dB)
+     - 7.33e-10 (81.90 dB)
+     - 9.87e-10 (80.61 dB)
 
 The first OTA's two terms miss their own rows (8 uVrms and 1.5e-10 V^2) at fast_hot, and the sampled term at tt
 as well; three recorded sizing attempts did not reach them. The model's SNDR still meets the 80 dB row at every
-corner, with 0.04 dB to spare at fast_hot. The flicker part below 57 Hz falls in the spectrum's three dc bins,
+corner, with 0.61 dB to spare at fast_hot, about the spread of one record (a small change in the input or the
+model moved the three corners by up to 0.6 dB). The flicker part below 57 Hz falls in the spectrum's three dc bins,
 which the SNDR leaves out, so about 15 % of the flicker power is not counted.
 
 Reference source resistance
@@ -441,16 +442,16 @@ SNDR against the resistance at tt (make datasheet-plots, the same parameters as 
    * - SNDR (dB)
      - 81.33
      - 81.33
-     - 81.33
-     - 81.50
-     - 80.72
-     - 76.77
-     - 65.50
-     - 57.88
+     - 80.94
+     - 80.83
+     - 79.90
+     - 73.89
+     - 63.80
+     - 57.02
 
-Up to 50 ohm the droop recovers within p2 and the SNDR moves only with the loop's own spread (about 0.15 dB from
-one record to the next). From 100 ohm the droop no longer recovers within p2, and the SNDR falls below the row
-at about 110 ohm (between the 100 and 200 ohm points), so the 20 ohm limit keeps a factor of five.
+Up to 50 ohm the droop mostly recovers within p2, and the SNDR moves by less than the loop's own spread from one
+record to the next (up to about 0.6 dB). From 100 ohm the droop no longer recovers within p2, and the SNDR falls
+below the row at about 95 ohm, so the 20 ohm limit keeps a factor of about five.
 
 .. image:: reference_resistance.png
 

@@ -202,6 +202,8 @@ CI time with the model's benches (whole run)
    03ea72a still took 2,952 s against 2,638 s before: the machine was busy throughout, and the agree bench starts
    28 minutes in, after the cal runs, in the locked rows' order. Fewer whole-modulator cycles (a shorter wait and
    settle in the top bench's co-simulation) or a cheaper offset transient are the next steps; neither was tried.
+   The CI run of fa51899 took 4,779 s because an earlier CI run, stopped by hand, left its ngspice runs going
+   (their command lines did not name its folder, so they escaped the kill) for about the first hour.
 
 Benches
 -------

@@ -48,8 +48,8 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 ## Results
 
-Figures from the CI run of commit 03ea72a (`.ci/run` on a clean clone, which runs every configuration in
-`signoff/` side by side, 01:52 to 02:44, 2,952 s), at the corners of the specification: tt (1.2 V, 27 C),
+Figures from the CI run of commit fa51899 (`.ci/run` on a clean clone, which runs every configuration in
+`signoff/` side by side, 02:56 to 04:16), at the corners of the specification: tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The modulator's configuration ended in SIGNOFF PASS
 with both of its planted faults caught, the first integrator's in SIGNOFF PASS with both of its faults caught, and
 the first OTA's schematic configuration in SIGNOFF OPEN on its two noise rows. The benches that hold the first
@@ -78,14 +78,14 @@ a corner at which no row asks for the bench. The resonator row is judged in the 
 | Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 93.1 | not run | not run | tone | extracted |
 | Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | 559.4 | top | extracted |
 | Input offset after calibration, worst of 20 mismatch samples | <= 1.5 mV | 0.68 | 0.68 | 0.90 | cal | model, offsets from the extracted first integrator |
-| SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references | >= 80 dB | 81.33 | 81.20 | 80.04 | sndr | model |
+| SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references | >= 80 dB | 80.94 | 81.90 | 80.61 | sndr | model |
 | Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0.0039 | 0 | 0.0039 | agree | model and extracted |
 | Self-checking calibration bench failures (38 cases) | 0 | 0 | | | logic | RTL |
 | Outputs unknown after reset (2,145 checks) | 0 | 0 | | | logic | RTL |
 | Routing and DRC violations after the OpenROAD flow | 0 | 0 | | | flow | sg13g2_stdcell |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 98.55, 0.13 | | | flow | sg13g2_stdcell |
 
-Stretch rows, printed and not gating: SNDR of 86 dB (81.33, 81.20 and 80.04 dB, unmet, since quantization alone
+Stretch rows, printed and not gating: SNDR of 86 dB (80.94, 81.90 and 80.61 dB, unmet, since quantization alone
 allows about 83.4 dB in this loop), calibration within 10 ms (8.23 ms at every corner) and the offset before
 calibration (sigma 0.35 mV over 20 samples at tt).
 
@@ -132,8 +132,8 @@ bench with the sample's own mismatch. The sndr bench converts 262,144 cycles, th
 calibration (WINDOW 8192) with offset_cal.sv driving the model's trim, and the agree bench runs its own
 whole-modulator transient with the trim held at 5'b10000 and compares densities with the model, whose noise is
 off there because the transient is noiseless. The datasheet (doc/datasheet.rst) lists the parameters at each
-corner. The model's SNDR of one record moves by about 0.15 dB with a change in the input's last digits (design
-notes), which is the size of the margin at fast_hot (80.04 dB).
+corner. The model's SNDR of one record moves by up to about 0.6 dB with small changes in the input or the model
+(design notes), which is the size of the margin at fast_hot (80.61 dB).
 
 ### Noise budget
 
@@ -146,8 +146,8 @@ and the last line is what the model's SNDR leaves for quantization with finite g
 | kT/C of Cin1 and Cdac1 | 0.86e-10 | 0.71e-10 | 1.09e-10 |
 | First OTA, flicker and white in band (1.25 x its own input) | 0.75e-10 | 0.68e-10 | 1.46e-10 |
 | First OTA, sampled wideband term | 1.91e-10 | 1.52e-10 | 2.49e-10 |
-| Quantization, settling, distortion (from the model's SNDR) | 4.84e-10 | 5.72e-10 | 6.22e-10 |
-| Total, model's SNDR | 8.37e-10 (81.33 dB) | 8.62e-10 (81.20 dB) | 11.3e-10 (80.04 dB) |
+| Quantization, settling, distortion (from the model's SNDR) | 5.62e-10 | 4.42e-10 | 4.83e-10 |
+| Total, model's SNDR | 9.14e-10 (80.94 dB) | 7.33e-10 (81.90 dB) | 9.87e-10 (80.61 dB) |
 
 The first OTA's two noise rows stay unmet at fast_hot (and the sampled term at tt), and three recorded attempts
 (reviews/ota1_noise and the design notes) show them out of reach by sizing; the model's SNDR still meets the
@@ -276,9 +276,11 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit 03ea72a (`.ci/run` on a clean clone, on this machine's eight cores) took 2,952 s (49.2
-minutes), over the 45-minute limit and far over the 30-minute aim. The run before the model's benches (commit
-5063712) took 2,638 s. The eight cores stayed busy for nearly the whole run, so its length follows the total work:
+The CI run of commit 03ea72a (`.ci/run` on a clean clone, on this machine's eight cores, with nothing else
+running) took 2,952 s (49.2 minutes), over the 45-minute limit and far over the 30-minute aim. The run before the
+model's benches (commit 5063712) took 2,638 s. The run of commit fa51899, whose figures are above and which changes
+only the model's reference droop, took 4,779 s: three whole-modulator transients and some cal runs of an earlier CI
+run that was stopped by hand kept running beside it for about its first hour, so its time is not a measure of CI. The eight cores stayed busy for nearly the whole run, so its length follows the total work:
 the top bench at three corners and the tone bench (about 34 minutes each, from 4 to 5 minutes in), 63 runs of the
 cal bench (4,282 s of one core in all, mostly the first integrator's offset transient), the agree bench's three
 whole-modulator transients (about 17.5 minutes each), which signoff starts after the cal runs in the locked rows'
