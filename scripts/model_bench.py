@@ -302,15 +302,21 @@ def sndr_db(bits, tone_bin, band_bin, signal_half_width=2, dc_bins=3):
 
 # the three benches
 
+def tone_conversion(arguments, bits_name):
+    """The tone's FFT bin and the conversion bench's arguments, the tone moved onto a whole bin."""
+    cycles = arguments.cycles
+    tone_bin = round(arguments.tone * cycles / F_CLK)
+    amplitude = FULL_SCALE * 10 ** (arguments.level / 20)
+    plusargs = [f"cycles={cycles}", f"skip={arguments.skip}", f"amplitude={amplitude:.9e}",
+                f"frequency={tone_bin * F_CLK / cycles:.9e}", "dc=0", f"bits={bits_name}"]
+    return tone_bin, plusargs
+
 def sndr_bench(arguments):
     run = Run()
     parameters = run.parameters(offset_from_integrator=False)
     parameter_file(parameters, run.folder / "model_parameters.svh", R_REF=arguments.r_ref, SEED=arguments.seed)
     cycles = arguments.cycles
-    tone_bin = round(arguments.tone * cycles / F_CLK)
-    amplitude = FULL_SCALE * 10 ** (arguments.level / 20)
-    plusargs = [f"cycles={cycles}", f"skip={arguments.skip}", f"amplitude={amplitude:.9e}",
-                f"frequency={tone_bin * F_CLK / cycles:.9e}", "dc=0", "bits=bits.txt"]
+    tone_bin, plusargs = tone_conversion(arguments, "bits.txt")
     run_model(run.folder, "tb/model_conversion_tb.sv", ["rtl/modulator_model.sv"], plusargs, "model_conversion_tb")
     bits = read_bits(run.folder / "bits.txt")
     if bits.size != cycles:
@@ -370,10 +376,7 @@ def sweep_bench(arguments):
     run = Run()
     parameters = run.parameters(offset_from_integrator=False)
     cycles = arguments.cycles
-    tone_bin = round(arguments.tone * cycles / F_CLK)
-    amplitude = FULL_SCALE * 10 ** (arguments.level / 20)
-    plusargs = [f"cycles={cycles}", f"skip={arguments.skip}", f"amplitude={amplitude:.9e}",
-                f"frequency={tone_bin * F_CLK / cycles:.9e}", "dc=0", "bits=sweep_bits.txt"]
+    tone_bin, plusargs = tone_conversion(arguments, "sweep_bits.txt")
     # one noise seed for every resistance, so that the references alone tell the runs apart
     results = []
     for resistance in resistances:
