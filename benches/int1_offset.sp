@@ -45,6 +45,10 @@ rda2p da2p vcm 1k
 rda2n da2n vcm 1k
 xload y1p y1n vcm vrefn da2p da2n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
+* chgtol=1e-13 in place of the default: about a third fewer Newton iterations on the one-integrator
+* benches, with the same figures at the three corners (design notes)
+.options chgtol=1e-13
+
 * A 4 ns step ceiling in place of the default 1 ns: the same figures to 0.1 uV at tt in a fifth
 * less time, because the step is held small only around the clock edges
 .tran 1n 4.02u 0 4n uic

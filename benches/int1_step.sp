@@ -55,6 +55,10 @@ xl16 y1p16 y1n16 vcm vrefn da2p da2n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_
 xl0 y1p0 y1n0 vcm0 vrefn da20p da20n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 xl31 y1p31 y1n31 vcm31 vrefn da231p da231n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_load
 
+* chgtol=1e-13 in place of the default: about a third fewer Newton iterations on the one-integrator
+* benches, with the same figures at the three corners (design notes)
+.options chgtol=1e-13
+
 * 16 cycles after the clock starts. The transfer at cycle 16 settled within 0.1 ns of the one
 * at cycle 30 at tt, 1.1 ns faster at fast_hot and 1.9 ns slower at slow_cold, where the output
 * common mode is still approaching its value (design notes), so the shorter record does not
