@@ -17,8 +17,8 @@ cdn vrefn 0 1n
 * small at a clock edge (tt, 16.5 us)
 .options sparse
 
-* 20 start cycles and 256 more
-.tran 2n {t_clock + 277 * 200n}
+* 256 cycles from the first clock period on, and the edge that samples the last decision
+.tran 2n {t_clock + 257 * 200n}
 .save v(p2) v(q)
 
 .control

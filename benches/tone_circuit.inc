@@ -17,6 +17,11 @@ vip vip cmin sin({dc/2} {amplitude} {tone} {t_clock})
 vin vin cmin sin({-dc/2} {-amplitude} {tone} {t_clock})
 rip vip vinp 100
 rin vin vinn 100
+* the source's own capacitance at each input pin, as a driver's output or an anti-alias filter
+* has it: behind 100 ohm alone the pin held only junction capacitance once the input switches
+* opened, a picosecond pole on which the solver stopped (timestep too small at vinp)
+cip vinp 0 10p
+cin vinn 0 10p
 
 * trim at 5'b10000 and no short, from logic levels
 vlo lo 0 0

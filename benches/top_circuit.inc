@@ -1,6 +1,6 @@
 * Whole modulator: supply ramp, calibration in co-simulation, then -6 dBFS dc
 
-.param ramp=2u t_clock=2.5u t_reset=3u t_start=3.4u wake=32 settle=8 window=32
+.param ramp=2u t_clock=2.5u t_reset=3u t_start=3.4u wake=8 settle=4 window=32
 .param t_done={t_start + (wake + 5 * (settle + window)) * 200n}
 
 * supply and references ramp together, the references through their source resistance
@@ -25,6 +25,11 @@ vip vip 0 pwl(0 0 {ramp} 0.75)
 vin vin 0 pwl(0 0 {ramp} 0.45)
 rip vip vinp 100
 rin vin vinn 100
+* the source's own capacitance at each input pin, as a driver's output or an anti-alias filter
+* has it: behind 100 ohm alone the pin held only junction capacitance once the input switches
+* opened, a picosecond pole on which the solver stopped (timestep too small at vinp)
+cip vinp 0 10p
+cin vinn 0 10p
 
 xmod vinp vinn clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 short q qb p2 vdd 0 modulator
 

@@ -31,6 +31,11 @@ rck ck clk 500
 vic vic 0 pwl(0 0 {ramp} 0.6)
 rip vic vinp 100
 rin vic vinn 100
+* the source's own capacitance at each input pin, as a driver's output or an anti-alias filter
+* has it: behind 100 ohm alone the pin held only junction capacitance once the input switches
+* opened, a picosecond pole on which the solver stopped (timestep too small at vinp)
+cip vinp 0 10p
+cin vinn 0 10p
 
 * calibration pins as the logic leaves them after start: short high, trim 5'b10000
 vhigh high 0 pwl(0 0 {ramp} {vdd})

@@ -372,8 +372,8 @@ figures to the model. From the CI run:
      - 1.52e-10
      - 2.49e-10
 
-The agreement row compares the model with the transistors on the same input: -6 dBFS dc for 256 cycles after
-20 start cycles with the trim at 5'b10000. The model runs without its noise there, since the transient is
+The agreement row compares the model with the transistors on the same input: -6 dBFS dc for 256 cycles from
+the first clock period on, with the trim at 5'b10000. The model runs without its noise there, since the transient is
 noiseless.
 
 Noise budget

@@ -5,8 +5,8 @@
 // 128-cycle wake-up wait is shown on its own by the wake-up bench.
 module offset_cal_cosim #(
     parameter int WINDOW = 32,
-    parameter int SETTLE = 8,
-    parameter int WAKE   = 32
+    parameter int SETTLE = 4,
+    parameter int WAKE   = 8
 ) (
     input  logic [3:0] pins_in,   // {clk, rst_n, start, comp_bit}
     output logic [6:0] pins_out   // {done, short, trim[4:0]}

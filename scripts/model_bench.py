@@ -18,6 +18,8 @@ import dsm_measure  # noqa: E402
 F_CLK = 5e6
 FULL_SCALE = 0.6
 BAND = 25e3
+# first rise of the bench clock in the whole-modulator decks (t_clock)
+FIRST_CLOCK = 2.5e-6
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -349,25 +351,35 @@ def cal_bench(arguments):
 def agree_bench(arguments):
     """Ones density at -6 dBFS dc over 256 cycles, trim at 5'b10000, transistors against the model."""
     run = Run()
-    skip, cycles, dc = 20, 256, 0.3
+    cycles, dc = 256, 0.3
     run.deck("agree", ROOT / "benches" / "agree.sp")
     trace = dsm_measure.load_trace(run.folder / "agree_trace", ["clock", "bit"])
-    bits, _ = dsm_measure.sample_bits(*trace["clock"], trace["bit"][1], 0.6, 50e-9)
-    chosen = bits[skip:skip + cycles]
-    if chosen.size != cycles:
-        raise BenchError(f"the transistor run gave {chosen.size} of {cycles} bits")
+    chosen = decisions(*trace["clock"], trace["bit"][1], cycles)
     transistors = dsm_measure.density(chosen)
 
     # the transistors' transient is noiseless, so the model runs without its noise here
     parameters = run.parameters(offset_from_integrator=False)
     parameter_file(parameters, run.folder / "model_parameters.svh", R_REF=10.0, NOISE=False, SEED=1)
-    plusargs = [f"cycles={cycles}", f"skip={skip}", "amplitude=0", "frequency=0", f"dc={dc}", "bits=model_bits.txt"]
+    plusargs = [f"cycles={cycles}", "skip=0", "amplitude=0", "frequency=0", f"dc={dc}", "bits=model_bits.txt"]
     run_model(run.folder, "tb/model_conversion_tb.sv", ["rtl/modulator_model.sv"], plusargs, "model_conversion_tb")
     model = dsm_measure.density(read_bits(run.folder / "model_bits.txt"))
     print_parameters(parameters)
     print(f"density_transistors = {transistors:.6f}")
     print(f"density_model = {model:.6f}")
     print(f"density_diff = {abs(model - transistors):.6f}")
+
+
+def decisions(time, clock, bit, cycles):
+    """The loop's first decisions on transistors, counted from the first clock period as the model counts them.
+
+    The bit is read 50 ns after each rise of p2. The rise in the supply ramp, before the clock starts, is left out,
+    and so is the first period's reading, which is the latch's power-up state: the first decision is taken at the
+    end of the first p2."""
+    bits, moments = dsm_measure.sample_bits(time, clock, bit, 0.6, 50e-9)
+    chosen = bits[moments > FIRST_CLOCK][1:cycles + 1]
+    if chosen.size != cycles:
+        raise BenchError(f"the transistor run gave {chosen.size} of {cycles} bits")
+    return chosen
 
 
 def sweep_bench(arguments):

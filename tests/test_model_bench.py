@@ -136,3 +136,34 @@ def test_residual_counts_each_bit_once():
 def test_residual_refuses_a_code_outside_the_trim():
     with pytest.raises(bench.BenchError):
         bench.residual_offset(0.0, STEPS, 32)
+
+
+# transistor bits of the agreement bench
+
+def clocked_trace(pattern, ramp_edge=True, step=1e-9):
+    """A p2 waveform with a rise in the supply ramp (1 us) and one rise a cycle from 2.5 us, and a bit that
+    takes pattern[n] from the fall of the n-th p2 on (the latch holds 1 before the first decision)."""
+    time = np.arange(0, 2.5e-6 + (len(pattern) + 1) * 200e-9, step)
+    clock = np.where((time >= 2.5e-6) & ((time - 2.5e-6) % 200e-9 < 100e-9), 1.2, 0.0)
+    if ramp_edge:
+        clock = np.where((time > 1e-6) & (time < 1.1e-6), 1.2, clock)
+    bit = np.full(time.size, 1.2)
+    for index, value in enumerate(pattern):
+        bit[time >= 2.5e-6 + index * 200e-9 + 100e-9] = 1.2 * value
+    return time, clock, bit
+
+
+def test_decisions_start_with_the_first_p2_decision():
+    pattern = [0, 0, 1, 0, 1, 1, 0, 0]
+    assert list(bench.decisions(*clocked_trace(pattern), 6)) == pattern[:6]
+
+
+def test_decisions_leave_out_the_ramp_edge_either_way():
+    pattern = [0, 1, 1, 0, 0, 1]
+    assert list(bench.decisions(*clocked_trace(pattern, ramp_edge=False), 5)) == pattern[:5]
+    assert list(bench.decisions(*clocked_trace(pattern, ramp_edge=True), 5)) == pattern[:5]
+
+
+def test_decisions_of_a_short_run_fail():
+    with pytest.raises(bench.BenchError):
+        bench.decisions(*clocked_trace([0, 1, 1]), 8)

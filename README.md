@@ -218,7 +218,7 @@ They are listed in `signoff/pending`; every figure of that run is in doc/crossin
 The calibration logic (`rtl/offset_cal.sv`) has the inputs clk, rst_n, start and comp_bit (SystemVerilog reserves
 `bit`) and the outputs done, short and trim[4:0], which is 5'b10000 after reset. A rising edge of start asserts
 short, waits 128 cycles, and then runs five steps of 16 settling cycles and one window of ones counting each
-(WINDOW = 8192 in the product; the co-simulation uses a 32-cycle wait, 8 settling cycles and WINDOW = 32). A step keeps its trial bit when the count is below
+(WINDOW = 8192 in the product; the co-simulation uses an 8-cycle wait, 4 settling cycles and WINDOW = 32). A step keeps its trial bit when the count is below
 WINDOW/2 plus half a trim LSB in counts (4 at 8192), and a count exactly at the threshold clears it.
 
 The logic bench (tb/offset_cal_tb.sv) runs offset_cal around the model in 38 cases: offsets from -25 to +25 mV
