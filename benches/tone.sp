@@ -18,7 +18,10 @@ cdn vrefn 0 1n
 .options chgtol=5e-14
 
 * 64 start cycles and 512 more
-.tran 2n {t_clock + 577 * 200n}
+* A 5 ns step ceiling in place of the print step's 2 ns: the quiet 180 ns of each cycle take
+* about 40 steps instead of 90, for 8 % less time over 25 cycles at tt with each phase ending
+* within 2.6 uV of y1 and 1.3 uV of y2 and the same bits (design notes)
+.tran 2n {t_clock + 577 * 200n} 0 5n
 .save v(p2) v(q)
 
 .control

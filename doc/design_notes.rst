@@ -389,3 +389,65 @@ Whole sign-off still longer than 45 minutes (CI run of commit d35bc16, 3,199 s; 
    With these the CI run of commit 5063712 took 2,638 s: the tone bench started at 5.9 minutes and the top bench
    at 4.3 and 5.8 minutes, each ran about 38 minutes, and every other bench had finished by 32 minutes, so the
    run is now as long as those four runs and the minutes before signoff gives them a place.
+
+Whole sign-off over 45 minutes with the model's benches (CI runs of commits 03ea72a and 91baa6b)
+   The clean-clone CI runs took 49.2 minutes (03ea72a) and 62.9 minutes (91baa6b). Read off single runs at tt
+   with the machine partly loaded (hand runs of signoff sim): the trim bench took 394 s of one core, the
+   resonator bench 195 s, the step bench 184 s, one cal run 41 s (25 s of it the offset transient), the wake-up
+   bench about 9 minutes and a whole-modulator cycle about 3.0 s. Under the full load of CI each takes about 1.35
+   times as long, and the tone bench (590 cycles with its supply ramp) alone is then about 38 minutes, so the
+   run can only be as short as the minutes before the tone bench starts, the tone bench and the modulator's
+   faults after it.
+
+   A time-point census of one extracted first integrator (the offset bench, tt) and of the tone circuit (cycles
+   15 to 25, tt) showed where a cycle goes: about 500 and 380 time points a cycle, of which about 390 and 280
+   fall in the 12 ns after the two clock edges, and the quiet rest of each cycle is stepped at the 2 ns print
+   step. On the offset bench chgtol=1e-13 took the time points from 5,718 to 3,079 and the run from 25.4 to
+   16.0 s with every figure within 0.1 uV; reltol=5e-4 gave 3,563 points with the same figures. Changes:
+
+   - The one-integrator benches (offset bench in cal, trim, resonator, step) take chgtol=1e-13. Against the
+     default, at tt, slow_cold and fast_hot: the offset bench's offset and five steps within 0.02 uV (the 21
+     runs of cal at tt and the nominal runs at the other corners), int1_settling 61.72, 76.26 and 54.12 ns
+     against 61.60, 76.27 and 54.10, trim_span 19.20, 17.18 and 22.36 mV against 19.24, 17.23 and 22.36, and
+     g_ratio 1.051, 1.035 and 1.057 against 1.050, 1.038 and 1.056.
+   - The trim bench drove four copies of the first integrator, each with its own bias cell and DAC, for 41
+     cycles. One integrator now takes the four cases in turn (the known input both ways round at code 16, then
+     the shorted input at codes 0 and 31), six transfers each, with each change in the middle of p1 and the
+     first transfer after it left out. On the default chgtol it read 19.24, 17.23 and 22.36 mV against the four
+     copies' 19.22, 17.22 and 22.26 mV.
+   - The resonator bench likewise holds y2 at +0.3 V and then at -0.3 V on one integrator instead of two: g_ratio
+     1.050, 1.038 and 1.056 against 1.057, 1.048 and 1.068 with two copies (the two copies started from
+     different y1 and had their own bias cells). The row checks the sign and size within 30 %.
+   - The top bench's co-simulation waits 8 cycles after start and 4 after each trial bit instead of 32 and 8,
+     44 cycles less at each corner. The run proves the sequence and no code, and the 128-cycle wake-up is shown
+     by the wake-up bench.
+   - The agreement bench counts its 256 bits from the first clock period on, on both sides, which also ends its
+     transistor run 20 cycles sooner: the rise of p2 in the supply ramp and the first period's reading (the
+     latch's power-up state) are left out on the transistor side, and the model skips nothing.
+
+   A 5 ns step ceiling on the whole-modulator decks cut the tone circuit's time points over 25 cycles from 10,775
+   to 9,010 and its time by 8 %, with each phase ending within 2.6 uV of y1 and 1.3 uV of y2 and the same bits;
+   10 ns and 20 ns ceilings moved y2 by 34 and 55 uV for 2 % more. With the ceiling on every whole-modulator
+   deck, the agreement bench stopped with a timestep too small at tt (32.9 us, trouble with node clk) and at
+   fast_hot (3.2 us, node vinp), while the wake-up bench ran through at the three corners. The ceiling was
+   taken out again and kept only on the tone bench, which sets the length of the whole run. With the input
+   capacitance below it ran through in 1,666 s alone on the machine (hand run of signoff sim, tt) with the
+   same figures as without the ceiling, 91.310 dB and an amplitude ratio of 1.00090.
+
+Timestep too small on vinp in the agreement bench (agree, fast_hot)
+   The input pins were fed through 100 ohm alone, so once the input switches opened a pin held only junction
+   and wire capacitance, a picosecond pole. The whole-modulator benches (top, tone, agree, wake) now carry 10 pF
+   at each input pin, the capacitance of the source that drives it (a driver's output or an anti-alias
+   filter). With it, and without the step ceiling, every whole-modulator bench ran through at every corner in
+   hand runs of signoff sim (10 runs side by side with other work): density error 0.0086 at the three
+   corners, power 422.0 uW at tt, agreement 0, 0 and 0.0039, wake-up y1 common mode 0.16, 2.47 and 2.13 mV,
+   and the tone 91.31 dB with an amplitude ratio of 1.0009 (93.1 dB and 1.0013 before, within the 88 to 94 dB
+   that the estimator gives on ideal bits over eight phases). Over 25 cycles of the tone circuit the capacitors
+   changed the time points by less than 0.2 %, so they cost and save nothing.
+
+Two layout builds at once stopped with FileNotFoundError (first integrator's faults, CI run of commit 91baa6b)
+   Importing the kit's PCell library writes a preprocessed module (bondpad_code_pre.py) under a fixed name in
+   the temporary folder and deletes it again, so the two layout faults, whose builds start together, could
+   take each other's file away. This was the cause of the earlier red CI that was not found. Every run of the
+   drawing and picture scripts now gets its own TMPDIR from mktemp (layout/layout.mk). Four builds of ota1
+   started together all ended with exit 0.
