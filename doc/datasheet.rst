@@ -14,7 +14,7 @@ On the real-number model, whose parameters come from transistor-level block benc
 
 Every figure below names its source: the model, the schematic, or the extracted layout of the first integrator
 (ota1 and sc1, capacitance only). Unless a row says otherwise, the figures come from the CI run of commit
-fa51899 (2026-12-24, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
+8ae99a2 (2026-12-24, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
 capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Noise figures of the clocked circuit are estimates from
 ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in a transient. The
 pictures are made by ``make datasheet-plots`` (scripts/plot_datasheet.py) from its own runs of the same benches on
@@ -167,7 +167,7 @@ Rows of the specification, each judged at every corner unless the row names one.
      - extracted (ota1_loop)
    * - First integrator settling to 0.1 % of a full-scale step
      - <= 80 ns
-     - 61.6
+     - 61.7
      - 76.3
      - 54.1
      - extracted (int1_step)
@@ -175,7 +175,7 @@ Rows of the specification, each judged at every corner unless the row names one.
      - >= 15 mV
      - 19.2
      - 17.2
-     - 22.3
+     - 22.4
      - extracted first integrator (trim); the specification asks for the schematic, and the trim sits in the drawn OTA
    * - Second integrator differential loop phase margin
      - >= 45 deg
@@ -209,13 +209,13 @@ Rows of the specification, each judged at every corner unless the row names one.
      - schematic (bias_start)
    * - Ones-density error at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows
      - <= 0.03
-     - 0.0047
      - 0.0086
-     - 0.0125
+     - 0.0086
+     - 0.0086
      - extracted first integrator, other cells schematic, logic in co-simulation (top)
    * - Tone SNDR on transistors, -2 dBFS at 4.88 kHz, 512 cycles, sinc3 and sine fit
      - >= 75 dB
-     - 93.1
+     - 91.3
      - not run
      - not run
      - extracted first integrator (tone), tt only
@@ -239,7 +239,7 @@ Rows of the specification, each judged at every corner unless the row names one.
      - model (sndr), 262,144 cycles
    * - Ones density, model against transistors, -6 dBFS dc over 256 cycles, trim at 5'b10000
      - <= 0.02
-     - 0.0039
+     - 0
      - 0
      - 0.0039
      - model and extracted first integrator (agree)

@@ -434,6 +434,15 @@ Whole sign-off over 45 minutes with the model's benches (CI runs of commits 03ea
    capacitance below it ran through in 1,666 s alone on the machine (hand run of signoff sim, tt) with the
    same figures as without the ceiling, 91.310 dB and an amplitude ratio of 1.00090.
 
+   With these changes the CI run of commit 8ae99a2 took 2,570 s (42.8 minutes, README). Its last seven minutes
+   held only the wake-up bench at slow_cold and fast_hot, whose own rows come after every locked row, so that
+   they waited for the top bench to free a place. Reading the wake-up rows from the top bench instead (cycle 128
+   against the last cycle before done, short held by the logic) was tried and dropped: in a hand run of the top
+   circuit at tt, y1's common mode at cycle 128 lay 2.67 mV from its value eight cycles later, against 0.16 mV
+   in the wake-up bench, because the search's trim steps change y1's pattern and with it the common mode that
+   the class AB stage sees. The wake-up bench keeps its held trim. Starting its three runs sooner (more places
+   for the modulator's configuration while the long runs overlap) is the next step and was not tried.
+
 Timestep too small on vinp in the agreement bench (agree, fast_hot)
    The input pins were fed through 100 ohm alone, so once the input switches opened a pin held only junction
    and wire capacitance, a picosecond pole. The whole-modulator benches (top, tone, agree, wake) now carry 10 pF

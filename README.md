@@ -48,8 +48,8 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 ## Results
 
-Figures from the CI run of commit fa51899 (`.ci/run` on a clean clone, which runs every configuration in
-`signoff/` side by side, 02:56 to 04:16), at the corners of the specification: tt (1.2 V, 27 C),
+Figures from the CI run of commit 8ae99a2 (`.ci/run` on a clean clone with an empty HOME, which runs every
+configuration in `signoff/` side by side, 10:24 to 11:07 on 2026-12-24), at the corners of the specification: tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The modulator's configuration ended in SIGNOFF PASS
 with both of its planted faults caught, the first integrator's in SIGNOFF PASS with both of its faults caught, and
 the first OTA's schematic configuration in SIGNOFF OPEN on its two noise rows. The benches that hold the first
@@ -67,19 +67,19 @@ a corner at which no row asks for the bench. The resonator row is judged in the 
 | First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.7 | 32.6 | 34.8 | ota1_ac | extracted |
 | First integrator differential loop phase margin | >= 45 deg | 51.0 | 51.0 | 49.5 | ota1_loop | extracted |
 | First OTA output common-mode loop phase margin | >= 45 deg | 100.5 | 101.3 | 100.7 | ota1_loop | extracted |
-| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.6 | 76.3 | 54.1 | int1_step | extracted |
-| Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.2 | 17.2 | 22.3 | trim | extracted |
+| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.7 | 76.3 | 54.1 | int1_step | extracted |
+| Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.2 | 17.2 | 22.4 | trim | extracted |
 | Second integrator differential loop phase margin | >= 45 deg | 65.9 | 67.3 | 64.8 | ota2_loop | schematic |
 | Second OTA common-mode loop phase margin | >= 45 deg | 87.5 | 87.6 | 87.5 | ota2_loop | schematic |
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
 | Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
 | Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00469 | 0.00859 | 0.0125 | top | extracted |
-| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 93.1 | not run | not run | tone | extracted |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00859 | 0.00859 | 0.00859 | top | extracted |
+| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 91.3 | not run | not run | tone | extracted |
 | Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | 559.4 | top | extracted |
 | Input offset after calibration, worst of 20 mismatch samples | <= 1.5 mV | 0.68 | 0.68 | 0.90 | cal | model, offsets from the extracted first integrator |
 | SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references | >= 80 dB | 80.94 | 81.90 | 80.61 | sndr | model |
-| Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0.0039 | 0 | 0.0039 | agree | model and extracted |
+| Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0 | 0 | 0.0039 | agree | model and extracted |
 | Self-checking calibration bench failures (38 cases) | 0 | 0 | | | logic | RTL |
 | Outputs unknown after reset (2,145 checks) | 0 | 0 | | | logic | RTL |
 | Routing and DRC violations after the OpenROAD flow | 0 | 0 | | | flow | sg13g2_stdcell |
@@ -89,11 +89,14 @@ Stretch rows, printed and not gating: SNDR of 86 dB (80.94, 81.90 and 80.61 dB, 
 allows about 83.4 dB in this loop), calibration within 10 ms (8.23 ms at every corner) and the offset before
 calibration (sigma 0.35 mV over 20 samples at tt).
 
-The step, trim and resonator benches read shorter records since commit 5063712 (design notes): the step bench
-reads the transfer at cycle 16 instead of 30, which settles 1.9 ns slower at slow_cold (76.3 ns against 74.4 ns)
-while the output common mode still approaches its value, and the trim and resonator benches read cycles 10 to 30
-instead of 30 to 50 (trim span 0.03 to 0.15 mV smaller). The wake-up bench takes the trapezoidal rule, which moved
-its common-mode figures by at most 0.03 mV.
+The trim and resonator benches drive one first integrator that takes its cases in turn (design notes): the
+trim bench the known input both ways round at code 16 and the shorted input at codes 0 and 31, the resonator
+bench y2 held at +0.3 V and then at -0.3 V, six transfers each. The one-integrator benches (step, trim,
+resonator and the offset bench inside cal) run with chgtol=1e-13, which moved their figures by at most 0.05 mV,
+0.12 ns and 0.3 %. The whole-modulator benches carry 10 pF of source capacitance at each input pin, and the
+agreement bench counts its bits from the first clock period on. With those the tone bench read 91.3 dB where
+it read 93.1 dB before; its estimator gives 88 to 94 dB on ideal bits over eight phases. The top bench's
+co-simulation now waits 8 cycles after start and 4 after each trial bit.
 
 Power is judged at tt, as the specification states it; the top bench prints it at the
 other corners too. The tone bench runs at tt alone.
@@ -102,14 +105,14 @@ The first OTA's own rows and the project's own rows, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.06 | 1.05 | 1.07 | resonator (first integrator's configuration) | extracted |
+| Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.05 | 1.04 | 1.06 | resonator (first integrator's configuration) | extracted |
 | Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000517 | 0.00384 | 0.000249 | int1_plate | extracted |
-| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0013 | not run | not run | tone | extracted |
+| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0009 | not run | not run | tone | extracted |
 | Bias cell output current into the first OTA's mirror after the supply ramp | >= 4.4 <= 6.1 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
 | Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 56.1 | 55.2 | 54.3 | ota2_ac | schematic |
 | Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 3.4e-05 | 0.000238 | 0.000238 | wake | extracted |
-| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.16 | 2.47 | 2.13 | wake | extracted |
-| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.131 | 0.0616 | 0.336 | wake | extracted |
+| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.160 | 2.47 | 2.13 | wake | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.105 | 0.062 | 0.318 | wake | extracted |
 | First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | 9.63 | ota1_noise | schematic |
 | First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
 | First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
@@ -185,7 +188,8 @@ The full-period record (`make -j2 tone-record`, reviews/records.toml) converts 1
 5'b10000 and takes an FFT over one whole period of 1,024 filtered samples. Both cases ran on the circuits of commit
 30de688 (the first integrator extracted, fingers merged, references with 1 nF at their pins, default chgtol),
 side by side with other runs, from 09:03 to about 11:00, with the clock fed through 50 ohm; the benches have
-since taken it from 500 ohm (design notes), and the records were not run again:
+since taken it from 500 ohm and carry 10 pF at each input pin (design notes), and the records were not run
+again:
 
 | References | SNDR | Second harmonic | Third harmonic |
 |---|---|---|---|
@@ -276,27 +280,35 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit 03ea72a (`.ci/run` on a clean clone, on this machine's eight cores, with nothing else
-running) took 2,952 s (49.2 minutes), over the 45-minute limit and far over the 30-minute aim. The run before the
-model's benches (commit 5063712) took 2,638 s. The run of commit fa51899, whose figures are above and which changes
-only the model's reference droop, took 4,779 s: three whole-modulator transients and some cal runs of an earlier CI
-run that was stopped by hand kept running beside it for about its first hour, so its time is not a measure of CI. The eight cores stayed busy for nearly the whole run, so its length follows the total work:
-the top bench at three corners and the tone bench (about 34 minutes each, from 4 to 5 minutes in), 63 runs of the
-cal bench (4,282 s of one core in all, mostly the first integrator's offset transient), the agree bench's three
-whole-modulator transients (about 17.5 minutes each), which signoff starts after the cal runs in the locked rows'
-order, 28 minutes in, and the wake-up bench, whose own rows come after every locked row and which ended last, at
-about 48 minutes. The first integrator's configuration, with its two faults, was done at 11 minutes.
+The CI run of commit 8ae99a2 (`.ci/run` on a clean clone with an empty HOME, on this machine's eight cores, with
+nothing else running) took 2,570 s (42.8 minutes), within the 45-minute limit and over the 30-minute aim. The
+runs before it took 2,952 s (commit 03ea72a) and 62.9 minutes (commit 91baa6b). From the run folders' times,
+counted from the start of the wall time that `.ci/run` prints:
 
-What kept the additions small, each measured in the design notes: the offset bench reads one cycle a code and has
-a 4 ns step ceiling (figures within 0.2 %), the comparator's offset bench a 2 ns ceiling (the same offsets in a
-third of the time), the slew bench a 0.2 ns step (the same slew rate), and the offset bench's own rows moved onto
-the cal bench, which runs it anyway. Earlier changes are in the design notes too: KLU for every transistor bench
-except the whole-modulator top and agree benches and the first OTA's schematic configuration, the trapezoidal rule
-for the wake-up bench, merged fingers in the extracted cells, chgtol=5e-14 for the long benches, and traces only
-for what the scripts read.
+| Runs | Start | End |
+|---|---|---|
+| first integrator's configuration, both faults | 0 min | 3.7 min |
+| top bench, three corners | 2.9 min | 31.2 to 32.7 min |
+| tone bench, tt | 3.1 min | 33.5 min |
+| 63 cal runs | 3.3 min | 16.7 min |
+| agree bench, three corners | 17.2 to 17.6 min | 33.9 to 35.0 min |
+| wake-up bench, tt | 19.9 min | 30.5 min |
+| wake-up bench, slow_cold and fast_hot | 30.5 and 31.2 min | 41.0 and 41.7 min |
+| modulator's two faults | 41.7 min | 42.8 min |
+
+The machine is full until about 35 minutes. The wake-up bench's rows come after every locked row, so its runs at
+slow_cold and fast_hot wait for a place until the top bench ends, and the last seven minutes hold those two runs
+alone. What made the run shorter, each measured in the design notes: the trim and resonator benches on one first
+integrator instead of four and two, chgtol=1e-13 on the one-integrator benches (a third fewer time points with the
+same figures), a 5 ns step ceiling on the tone bench (8 % less time, the same figures), shorter waits in the top
+bench's co-simulation (44 cycles less at each corner) and the agreement bench counting from the first clock period
+(20 cycles less at each corner). Earlier changes are in the design notes too: KLU for every transistor bench except
+the whole-modulator top and agree benches and the first OTA's schematic configuration, the trapezoidal rule for the
+wake-up bench, merged fingers in the extracted cells, chgtol=5e-14 for the long benches, and traces only for what
+the scripts read.
 
 ## Open items
 
 The first OTA's two noise rows and three crossing misses are listed with their reasons in `signoff/pending`; the
-stretch SNDR of 86 dB is unmet and gates nothing. Every part of the specification is built. CI's wall time is over
-its 45-minute limit (above).
+stretch SNDR of 86 dB is unmet and gates nothing. Every part of the specification is built. The second
+integrator's locked limits wait for its layout (`int2_drawn` in `signoff/pending`).
