@@ -66,7 +66,7 @@ a corner at which no row asks for the bench. The resonator row is judged in the 
 | First OTA DC gain | >= 60 dB | 74.7 | 74.6 | 70.5 | ota1_ac | extracted |
 | First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.7 | 32.6 | 34.8 | ota1_ac | extracted |
 | First integrator differential loop phase margin | >= 45 deg | 51.0 | 51.0 | 49.5 | ota1_loop | extracted |
-| First OTA output common-mode loop phase margin | >= 45 deg | 100.5 | 101.3 | 100.7 | ota1_loop | extracted |
+| First OTA output common-mode loop phase margin | >= 45 deg | 100.4 | 101.2 | 100.6 | ota1_loop | extracted |
 | First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.7 | 76.3 | 54.1 | int1_step | extracted |
 | Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.2 | 17.2 | 22.4 | trim | extracted |
 | Second integrator differential loop phase margin | >= 45 deg | 65.9 | 67.3 | 64.8 | ota2_loop | schematic |
