@@ -20,6 +20,8 @@ FULL_SCALE = 0.6
 BAND = 25e3
 # first rise of the bench clock in the whole-modulator decks (t_clock)
 FIRST_CLOCK = 2.5e-6
+# levels of the SNDR-against-level curve, dBFS
+LEVELS_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -4, -3, -2, -1, 0)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -284,8 +286,16 @@ def read_bits(path):
     return np.array([int(word) for word in text])
 
 
-def sndr_db(bits, tone_bin, band_bin, signal_half_width=2, dc_bins=3):
-    """SNDR of a bitstream over bins dc_bins to band_bin of a Hann-windowed FFT, with the tone in its own bin."""
+def band_bin(cycles):
+    """The last FFT bin inside the 25 kHz band."""
+    return int(BAND * cycles / F_CLK)
+
+
+def tone_powers(bits, tone_bin, band_bin, signal_half_width=2, dc_bins=3, harmonics=False):
+    """Signal and in-band noise power of a Hann-windowed FFT, the tone spread over its own five bins.
+
+    The noise sums bins dc_bins to band_bin less the tone's. With harmonics, the tone's harmonics inside the band
+    (each over five bins) are left out of the noise and returned as a third power, for the SNR."""
     bits = np.asarray(bits, dtype=float)
     if bits.ndim != 1 or bits.size < 1024:
         raise BenchError("too few bits for a spectrum")
@@ -294,12 +304,33 @@ def sndr_db(bits, tone_bin, band_bin, signal_half_width=2, dc_bins=3):
     levels = 2.0 * bits - 1.0 if set(np.unique(bits)) <= {0.0, 1.0} else bits
     window = np.hanning(levels.size)
     power = np.abs(np.fft.rfft(levels * window)) ** 2
-    signal_bins = range(tone_bin - signal_half_width, tone_bin + signal_half_width + 1)
-    signal = sum(power[index] for index in signal_bins)
-    noise = sum(power[index] for index in range(dc_bins, band_bin + 1) if index not in signal_bins)
+    signal_bins = set(range(tone_bin - signal_half_width, tone_bin + signal_half_width + 1))
+    harmonic_bins = set()
+    if harmonics:
+        for order in range(2, band_bin // tone_bin + 2):
+            centre = order * tone_bin
+            harmonic_bins |= set(range(centre - signal_half_width, centre + signal_half_width + 1))
+        harmonic_bins -= signal_bins
+    band = set(range(dc_bins, band_bin + 1))
+    signal = sum(power[index] for index in sorted(signal_bins))
+    noise = sum(power[index] for index in sorted(band - signal_bins - harmonic_bins))
+    distortion = sum(power[index] for index in sorted(band & harmonic_bins))
     if noise <= 0:
         raise BenchError("no noise in the band")
+    return (signal, noise, distortion) if harmonics else (signal, noise)
+
+
+def sndr_db(bits, tone_bin, band_bin, signal_half_width=2, dc_bins=3):
+    """SNDR of a bitstream over bins dc_bins to band_bin of a Hann-windowed FFT, with the tone in its own bin."""
+    signal, noise = tone_powers(bits, tone_bin, band_bin, signal_half_width, dc_bins)
     return 10.0 * math.log10(signal / noise)
+
+
+def pooled_sndr_db(powers):
+    """SNDR of several records of one tone, their signal powers and noise powers summed."""
+    if not powers:
+        raise BenchError("no records to pool")
+    return 10.0 * math.log10(sum(signal for signal, _ in powers) / sum(noise for _, noise in powers))
 
 
 # the three benches
@@ -314,18 +345,71 @@ def tone_conversion(arguments, bits_name):
     return tone_bin, plusargs
 
 def sndr_bench(arguments):
+    """The tone converted with eight noise seeds, signal and noise pooled over them."""
     run = Run()
     parameters = run.parameters(offset_from_integrator=False)
-    parameter_file(parameters, run.folder / "model_parameters.svh", R_REF=arguments.r_ref, SEED=arguments.seed)
     cycles = arguments.cycles
     tone_bin, plusargs = tone_conversion(arguments, "bits.txt")
-    run_model(run.folder, "tb/model_conversion_tb.sv", ["rtl/modulator_model.sv"], plusargs, "model_conversion_tb")
-    bits = read_bits(run.folder / "bits.txt")
-    if bits.size != cycles:
-        raise BenchError(f"the model wrote {bits.size} bits, expected {cycles}")
-    value = sndr_db(bits, tone_bin, int(BAND * cycles / F_CLK))
+    seeds = [arguments.seed + index for index in range(arguments.seeds)]
+    powers = []
+    for seed in seeds:
+        # bits.txt is left from the first seed, which the spectrum plot reads
+        name = "bits.txt" if seed == seeds[0] else "bits_seed.txt"
+        parameter_file(parameters, run.folder / "model_parameters.svh", R_REF=arguments.r_ref, SEED=seed)
+        run_model(run.folder, "tb/model_conversion_tb.sv", ["rtl/modulator_model.sv"],
+                  [word if not word.startswith("bits=") else f"bits={name}" for word in plusargs],
+                  "model_conversion_tb")
+        bits = read_bits(run.folder / name)
+        if bits.size != cycles:
+            raise BenchError(f"the model wrote {bits.size} bits with seed {seed}, expected {cycles}")
+        powers.append(tone_powers(bits, tone_bin, band_bin(cycles)))
     print_parameters(parameters)
-    print(f"sndr_db = {value:.3f}")
+    for seed, (signal, noise) in zip(seeds, powers):
+        print(f"sndr_db_seed{seed} = {10.0 * math.log10(signal / noise):.3f}")
+    print(f"sndr_db_lowest_seed = {min(10.0 * math.log10(signal / noise) for signal, noise in powers):.3f}")
+    print(f"sndr_seeds = {len(seeds)}")
+    print(f"sndr_first_seed = {seeds[0]}")
+    print(f"sndr_db = {pooled_sndr_db(powers):.3f}")
+
+
+def level_bench(arguments):
+    """SNDR and SNR against the tone's level, one noise seed, the block decks run once."""
+    run = Run()
+    parameters = run.parameters(offset_from_integrator=False)
+    cycles = arguments.cycles
+    parameter_file(parameters, run.folder / "model_parameters.svh", R_REF=arguments.r_ref, SEED=arguments.seed)
+    rows = []
+    for level in LEVELS_DBFS:
+        arguments.level = level
+        tone_bin, plusargs = tone_conversion(arguments, "level_bits.txt")
+        run_model(run.folder, "tb/model_conversion_tb.sv", ["rtl/modulator_model.sv"], plusargs, "model_conversion_tb")
+        bits = read_bits(run.folder / "level_bits.txt")
+        if bits.size != cycles:
+            raise BenchError(f"the model wrote {bits.size} bits at {level} dBFS, expected {cycles}")
+        signal, noise, distortion = tone_powers(bits, tone_bin, band_bin(cycles), harmonics=True)
+        rows.append((level, 10.0 * math.log10(signal / (noise + distortion)), 10.0 * math.log10(signal / noise)))
+    lines = ["level_dbfs,sndr_db,snr_db"] + [f"{level:g},{sndr:.3f},{snr:.3f}" for level, sndr, snr in rows]
+    (run.folder / "sndr_level.csv").write_text("\n".join(lines) + "\n")
+    peak_level, peak_sndr, _ = max(rows, key=lambda row: row[1])
+    print_parameters(parameters)
+    for level, sndr, snr in rows:
+        tag = f"m{-level:g}" if level < 0 else f"{level:g}"
+        print(f"sndr_db_{tag} = {sndr:.3f}")
+        print(f"snr_db_{tag} = {snr:.3f}")
+    print(f"peak_sndr_db = {peak_sndr:.3f}")
+    print(f"peak_level_dbfs = {peak_level:g}")
+    print(f"dynamic_range_db = {dynamic_range_db(rows):.3f}")
+
+
+def dynamic_range_db(rows, fit=(-80.0, -40.0)):
+    """Full scale over the level at which the SNR is 0 dB, from a unit-slope fit of the SNR at low levels.
+
+    At low levels the SNR follows the level one for one, so the fit only sets the intercept. Levels below the fit
+    are left out because the noise in the tone's own bins lifts their SNR."""
+    low = [(level, snr) for level, _, snr in rows if fit[0] <= level <= fit[1]]
+    if len(low) < 2:
+        raise BenchError(f"fewer than two levels from {fit[0]:g} to {fit[1]:g} dBFS")
+    return float(np.mean([snr - level for level, snr in low]))
 
 
 def cal_bench(arguments):
@@ -337,15 +421,55 @@ def cal_bench(arguments):
     figures = run_model(run.folder, "tb/model_calibration_tb.sv", ["rtl/modulator_model.sv", "rtl/offset_cal.sv"],
                         plusargs, "model_calibration_tb")
     code, cycles = need(figures, ["code", "cycles"], "model_calibration_tb")
+    code = int(code)
     steps = [parameters[f"STEP{bit}"] for bit in range(5)]
-    residual = residual_offset(parameters["OFFSET"], steps, int(code))
+    predicted = residual_offset(parameters["OFFSET"], steps, code)
+    (high,) = need(offset, ["high_mv"], "int1_offset")
+    step_sum_miss = high * 1e-3 - residual_offset(parameters["OFFSET"], steps, 31)
+
+    # the same deck, so the same mismatch draws, with the trim held at the chosen code
+    body = run.folder / "int1_code_body.sp"
+    body.write_text(code_deck((ROOT / "benches" / "int1_offset.sp").read_text(), code))
+    (simulated,) = need(run.deck("int1_code", body), ["offset_at_code_mv"], "int1_code")
+
     print_parameters(parameters)
-    for name in ("cover_lsb", "step_min_mv", "lsb_mv"):
+    for name in ("cover_lsb", "step_min_mv", "lsb_mv", "high_mv"):
         print(f"{name} = {need(offset, [name], 'int1_offset')[0]:.6g}")
-    print(f"code = {int(code)}")
+    print(f"step_sum_miss_mv = {step_sum_miss * 1e3:.4f}")
+    print(f"code = {code}")
     print(f"offset_before_mv = {parameters['OFFSET'] * 1e3:.4f}")
-    print(f"offset_after_mv = {abs(residual) * 1e3:.4f}")
+    print(f"offset_after_predicted_mv = {abs(predicted) * 1e3:.4f}")
+    print(f"offset_after_mv = {abs(simulated):.4f}")
     print(f"time_ms = {cycles / F_CLK * 1e3:.4f}")
+
+
+def code_deck(text, code):
+    """The offset deck with its trim sources held at one code and its readings replaced by the offset there.
+
+    Only the trim's voltage sources change, so the devices and their mismatch draws are those of the offset
+    deck. The offset is read where that deck reads code 16, after four transfers."""
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} is outside the trim")
+    lines = text.splitlines()
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    gain = [line for line in lines if line.strip().startswith("let noise_gain")]
+    if len(control) != 1 or len(gain) != 1:
+        raise BenchError("the offset deck has no single .control block with its noise gain")
+    kept, found = [], set()
+    for line in lines[:control[0]]:
+        match = re.match(r"vt([0-4])\s", line)
+        if match:
+            bit = int(match.group(1))
+            found.add(bit)
+            level = "pwl(0 0 1u {vdd})" if code >> bit & 1 else "0"
+            line = f"vt{bit} st{bit} 0 {level}"
+        kept.append(line)
+    if found != set(range(5)):
+        raise BenchError(f"the offset deck drives trim bits {sorted(found)}, not all five")
+    kept += [".control", "run", gain[0], "let summing = v(xint.s1m) - v(xint.s1p)",
+             "meas tran at_code find summing at=2.798u", "let offset_at_code_mv = 1e3 * noise_gain * at_code",
+             'echo "offset_at_code_mv = $&offset_at_code_mv"', ".endc", ".end"]
+    return "\n".join(kept) + "\n"
 
 
 def agree_bench(arguments):
@@ -397,7 +521,7 @@ def sweep_bench(arguments):
         bits = read_bits(run.folder / "sweep_bits.txt")
         if bits.size != cycles:
             raise BenchError(f"the model wrote {bits.size} bits at {resistance} ohm, expected {cycles}")
-        results.append((resistance, sndr_db(bits, tone_bin, int(BAND * cycles / F_CLK))))
+        results.append((resistance, sndr_db(bits, tone_bin, band_bin(cycles))))
     lines = ["r_ref_ohm,sndr_db"] + [f"{resistance},{value:.3f}" for resistance, value in results]
     (run.folder / "sndr_sweep.csv").write_text("\n".join(lines) + "\n")
     print_parameters(parameters)
@@ -429,17 +553,19 @@ def noise_seed():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sndr", "cal", "agree", "sweep"])
+    parser.add_argument("bench", choices=["sndr", "cal", "agree", "sweep", "level"])
     parser.add_argument("--cycles", type=int, default=262144, help="sndr: cycles in the spectrum")
     parser.add_argument("--skip", type=int, default=1024, help="sndr: start cycles left out")
     parser.add_argument("--tone", type=float, default=2441.40625, help="sndr: tone frequency, Hz")
     parser.add_argument("--level", type=float, default=-2.0, help="sndr: tone level, dBFS")
     parser.add_argument("--r-ref", type=float, default=20.0, help="sndr: reference source resistance, ohm")
     parser.add_argument("--seed", type=int, default=noise_seed(), help="the noise draws' seed")
+    parser.add_argument("--seeds", type=int, default=8, help="sndr: noise seeds pooled")
     parser.add_argument("--limit", type=int, default=60000, help="cal: cycles allowed for the calibration")
     arguments = parser.parse_args(argv)
     try:
-        {"sndr": sndr_bench, "cal": cal_bench, "agree": agree_bench, "sweep": sweep_bench}[arguments.bench](arguments)
+        {"sndr": sndr_bench, "cal": cal_bench, "agree": agree_bench, "sweep": sweep_bench,
+         "level": level_bench}[arguments.bench](arguments)
     except (BenchError, dsm_measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

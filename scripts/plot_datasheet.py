@@ -246,8 +246,10 @@ def finish(figure, picture, source):
 def model_spectrum(runs, picture):
     folder = Path(runs, "sndr", "spec", "sndr", "tt")
     bits = model_bench.read_bits(folder / "bits.txt")
-    printed = read_figures(folder / "command.log", ["sndr_db"])["sndr_db"]
-    band_bin = int(BAND * bits.size / F_CLK)
+    # bits.txt holds the first seed's conversion, the bench's pooled figure all eight
+    first = int(read_figures(folder / "command.log", ["sndr_first_seed"])["sndr_first_seed"])
+    printed = read_figures(folder / "command.log", [f"sndr_db_seed{first}"])[f"sndr_db_seed{first}"]
+    band_bin = model_bench.band_bin(bits.size)
     tone = tone_bin(bits, band_bin)
     sndr = model_bench.sndr_db(bits, tone, band_bin)
     if abs(sndr - printed) > 0.01:
