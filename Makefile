@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM  := build/cosim/offset_cal_cosim
 RTL    := rtl/offset_cal.sv rtl/offset_cal_cosim.sv
 
-.PHONY: all cosim unit signoff test conversion conversion-transistor reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 crossings install clean
+.PHONY: all cosim unit signoff test conversion conversion-transistor reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 crossings mim-check install clean
 
 all: cosim gds merged
 
@@ -58,8 +58,8 @@ conversion-transistor: cosim gds merged
 	$(PYTHON) scripts/plot_conversion.py build/conversion-transistor/spec/tone/tt/tone_trace \
 		build/conversion-transistor/conversion.png
 
-# the datasheet's pictures in doc/, from runs in build/datasheet. No row reads the reference sweep, so its bench is
-# declared in a configuration of its own, written here.
+# the datasheet's pictures in doc/, from runs in build/datasheet. No row reads the reference sweep or the SNDR
+# against level, so their benches are declared in a configuration of their own, written here.
 .PHONY: datasheet-plots
 DATASHEET := build/datasheet
 
@@ -68,9 +68,14 @@ datasheet-plots: gds merged
 	printf '%s\n' 'include = "signoff/modulator.toml"' '' '[[bench]]' 'name = "sweep"' \
 		'command = "python3 scripts/model_bench.py sweep"' \
 		'cell = ["ota1", "ota2", "comparator", "sc1", "sc2", "bias", "clockgen", "dac"]' 'minutes = 30' \
+		'' '[[bench]]' 'name = "level"' 'command = "python3 scripts/model_bench.py level"' \
+		'cell = ["ota1", "ota2", "comparator", "sc1", "sc2", "bias", "clockgen", "dac"]' 'minutes = 30' \
 		> $(DATASHEET)/sweep.toml
 	signoff sim signoff/modulator.toml sndr --corner tt --out $(DATASHEET)/sndr
 	signoff sim $(DATASHEET)/sweep.toml sweep --corner tt --out $(DATASHEET)/sweep
+	for corner in tt fast_hot; do \
+		signoff sim $(DATASHEET)/sweep.toml level --corner $$corner --out $(DATASHEET)/level-$$corner || exit 1; \
+	done
 	signoff sim signoff/modulator.toml ota1_ac --corner tt --out $(DATASHEET)/ota1_ac
 	signoff sim signoff/modulator.toml int1_step --corner tt --out $(DATASHEET)/int1_step
 	for corner in $(CORNERS); do \
@@ -122,6 +127,16 @@ crossings: cosim gds merged
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 		xargs -P 2 -n 2 sh -c 'signoff sim reviews/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
 			> build/crossings/$$0-$$1.log 2>&1; tail -n 4 build/crossings/$$0-$$1.log'
+
+# one 20 um cap_cmim unit drawn and extracted: the bottom plate's capacitance to substrate against its Metal5 area
+# and perimeter in Magic's rules (7.136 aF/um2 and 27.527 aF/um), recorded in the design notes
+mim-check:
+	mkdir -p build/mim_unit
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(LAYOUT_PYTHON) reviews/mim_unit/draw.py build/mim_unit/mim_unit.gds; \
+		status=$$?; rm -rf "$$scratch"; exit $$status
+	signoff extract reviews/mim_unit/mim.toml mim_unit
+	grep -i "^C.* bot .*substrate\|^C.* untied_substrate bot" build/extracted/mim_unit.spice
+	@python3 -c "print(f'Magic rules, full plate 21.2 x 21.2 um: {21.2 ** 2 * 7.136e-3 + 4 * 21.2 * 27.527e-3:.3f} fF, rim alone: {(21.2 ** 2 - 400) * 7.136e-3 + 4 * 21.2 * 27.527e-3:.3f} fF')"
 
 clean:
 	rm -rf build spec

@@ -113,6 +113,7 @@ class Canvas:
         self.pcells = {}
         self.order = []
         self.wide = set()
+        self.rows, self.units = [], []
 
     def width(self, net):
         return WIDE if net in self.wide else TRACK
@@ -164,6 +165,18 @@ class Canvas:
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)
+        self.write_placement(os.path.splitext(path)[0] + ".placement.csv")
+
+    def write_placement(self, path):
+        """Centre of every device and capacitor unit as placed, for the centroid check."""
+        lines = ["kind,name,x_um,y_um"]
+        for row in self.rows:
+            for name, x0, x1 in row.placed:
+                lines.append(f"mos,{name},{row.x + (x0 + x1) / 2:.3f},{row.y:.3f}")
+        for name, x, y in self.units:
+            lines.append(f"cap,{name},{x:.3f},{y:.3f}")
+        with open(path, "w") as stream:
+            stream.write("\n".join(lines) + "\n")
 
 
 class Pin:
@@ -241,9 +254,9 @@ def spine_order(canvas, rows, joined, ports):
 
 
 def half(device, parts=2):
-    """Equal parts of a device for a common-centroid row, or the device whole when its fingers don't divide."""
+    """Equal parts of a device for a common-centroid row."""
     if device.ng % parts:
-        return [device]
+        raise SystemExit(f"{device.name} has {device.ng} fingers, which don't split into {parts} equal parts")
     return [Device(device.name, device.model, device.nets, device.w / parts, device.l, device.ng // parts) for _ in range(parts)]
 
 
@@ -259,9 +272,11 @@ class Row:
         self.cell = canvas.layout.create_cell(name)
         self.pins, self.cursor, self.height = [], 0.75, 0.0
         self.x = self.y = 0.0
+        self.placed = []
 
     def mos(self, device, a, b, g, a_side=DOWN):
         pins, right, top = draw_mos(self.canvas, self.cell, self.cursor, device, {"a": a, "b": b, "g": g}, a_side)
+        self.placed.append((device.name, self.cursor, right))
         self.pins += pins
         self.cursor, self.height = right + DEVICE_GAP, max(self.height, top)
 
@@ -331,6 +346,7 @@ def stack_rows(canvas, rows, y=0.0):
 
 def put_rows(canvas, rows, x=0.0, right_end=None):
     """Rows from x, or with their right ends at right_end."""
+    canvas.rows += rows
     for row in rows:
         row.x = snap(x if right_end is None else right_end - row.right)
         row.right += row.x
@@ -434,7 +450,7 @@ def draw_mim(canvas, router, x, y, device, top_net, bottom_net):
     return end
 
 
-def draw_array(canvas, router, x0, y0, plan, units, nets):
+def draw_array(canvas, router, x0, y0, plan, units, nets, labels):
     """Unit MIM capacitors in rows, each row with a channel of Metal3 tracks below it.
 
     Each unit's bottom plate reaches down on Metal5; its top plate leaves on TopMetal1 over the
@@ -447,14 +463,17 @@ def draw_array(canvas, router, x0, y0, plan, units, nets):
     pitch_x = unit.w + 1.2 + 1.0
     lines = list(reversed(plan))
     used = [sorted({net for key in line for net in nets[key]}, key=canvas.rank) for line in lines]
+    # every channel as tall as the fullest one, so that the rows keep one pitch and the array's centroids hold
+    channel = 2.8 + 0.8 * (max(len(names) for names in used) - 1) + 0.25
     y = y0
     for line, names in zip(lines, used):
-        y = snap(y + 2.8 + 0.8 * (len(names) - 1) + 0.25)
+        y = snap(y + channel)
         tracks = {net: snap(y - 2.8 - 0.8 * k) for k, net in enumerate(names)}
         spans = {net: [] for net in names}
         for i, key in enumerate(line):
             x = snap(x0 + i * pitch_x)
             canvas.place(cell, x, y)
+            canvas.units.append((labels[key], x + unit.w / 2, y + unit.l / 2))
             top_net, bottom_net = nets[key]
             bottom_x, top_x = snap(x + 0.25 * unit.w), snap(x + 0.75 * unit.w)
             # bottom plate
@@ -512,8 +531,7 @@ def draw_ota1(path, netlist):
     one, two = half(dev["xm1"]), half(dev["xm2"])
     edge = dummy(dev["xm1"], "tail")
     pair.mos(edge, "tail", "tail", "tail")
-    quad = [one[0], two[0], two[-1], one[-1]] if len(one) == len(two) == 2 else one + two
-    for d in quad:
+    for d in [one[0], two[0], two[1], one[1]]:
         pair.mos(d, d.nets[2], d.nets[0], d.nets[1])
     pair.mos(edge, "tail", "tail", "tail")
     placed |= {"xm1", "xm2"}
@@ -658,7 +676,7 @@ def draw_sc1(path, netlist):
     put_rows(canvas, rows, right_end=x0 - 3.0)
     router = Router(canvas, rows, spine_nets, x0)
     router.route()
-    draw_array(canvas, router, 0.0, top + 1.0, ARRAY, units, nets)
+    draw_array(canvas, router, 0.0, top + 1.0, ARRAY, units, nets, dict(groups, D="dummy"))
     y = top + 3.0
     for name in small:
         y = draw_mim(canvas, router, router.end + 3.0, y, dev[name], dev[name].nets[0], dev[name].nets[1]) + 6.0

@@ -150,6 +150,31 @@ def read_sweep(path):
     return table[:, 0], table[:, 1]
 
 
+def read_levels(path):
+    """Level, SNDR and SNR from the level bench's sndr_level.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != "level_dbfs,sndr_db,snr_db":
+        raise PlotError(f"{path} does not start with level_dbfs,sndr_db,snr_db")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split(",")]
+        except ValueError:
+            raise PlotError(f"{path}:{number} is not three numbers: {line[:60]!r}") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row) or row[0] > 0:
+            raise PlotError(f"{path}:{number}: {line[:60]!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise PlotError(f"{path} holds fewer than two levels")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise PlotError(f"{path}: the levels do not rise")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
 def sample_figures(spec_folder, bench, corner, names):
     """{sample: figures} from each mismatch sample's command.log of one corner."""
     folders = sorted(Path(spec_folder, bench).glob(f"{corner}_sample_*"))
@@ -464,6 +489,31 @@ def reference_resistance(runs, picture):
     return {f"r{value:g}": float(level) for value, level in zip(resistance, sndr)}
 
 
+def sndr_level(runs, picture):
+    figure, axes = new_figure("Model SNDR and SNR against input level, 2.44 kHz tone, 20 ohm references")
+    figures, sources = {}, []
+    for corner, colour in (("tt", "tab:blue"), ("fast_hot", "tab:red")):
+        folder = Path(runs, f"level-{corner}", "spec", "level", corner)
+        level, sndr, snr = read_levels(folder / "sndr_level.csv")
+        printed = read_figures(folder / "command.log", ["peak_sndr_db", "dynamic_range_db"])
+        if abs(printed["peak_sndr_db"] - sndr.max()) > 1e-3:
+            raise PlotError(f"{folder}: sndr_level.csv and the printed peak disagree")
+        axes.plot(level, sndr, "o-", color=colour, markersize=3, label=f"SNDR, {corner}")
+        axes.plot(level, snr, "s--", color=colour, markersize=3, linewidth=0.8, label=f"SNR, {corner}")
+        figures[corner] = {"peak_sndr_db": printed["peak_sndr_db"], "dynamic_range_db": printed["dynamic_range_db"]}
+        sources.append(f"{corner} {netlist_kind(folder / 'cells.spice')}")
+    axes.axhline(SNDR_ROW_DB, color="0.4", linestyle=":", linewidth=0.8, label="80 dB row")
+    axes.set_xlim(-105, 5)
+    axes.set_ylim(-20, 100)
+    axes.set_xlabel("input level (dBFS, 0 dBFS = 0.6 V differential peak)")
+    axes.set_ylabel("in 25 kHz (dB)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=7)
+    finish(figure, picture, "Bench level (model_bench.py), one noise seed, netlist: model, parameters from "
+                            + ", ".join(sources))
+    return figures
+
+
 PLOTS = {
     "model_spectrum": model_spectrum,
     "ota1_gain_phase": ota1_gain_phase,
@@ -471,6 +521,7 @@ PLOTS = {
     "calibration_sequence": calibration_sequence,
     "calibration_residual": calibration_residual,
     "reference_resistance": reference_resistance,
+    "sndr_level": sndr_level,
 }
 
 

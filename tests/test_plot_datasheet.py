@@ -139,6 +139,24 @@ def test_sweep_table_refuses_a_garbled_row_and_a_missing_file(tmp_path):
         plots.read_sweep(tmp_path / "sndr_sweep.csv")
 
 
+def test_level_table():
+    level, sndr, snr = plots.read_levels(CASES / "datasheet_level.csv")
+    assert list(level) == [-100, -40, -2]
+    assert list(sndr) == [-14.25, 45.5, 80.125]
+    assert list(snr) == [-14.1, 45.75, 81.0]
+
+
+def test_level_table_refuses_a_short_row_a_positive_level_and_a_missing_file(tmp_path):
+    with pytest.raises(plots.PlotError, match="-40,45.5"):
+        plots.read_levels(CASES / "datasheet_level_garbled.csv")
+    above = tmp_path / "above.csv"
+    above.write_text("level_dbfs,sndr_db,snr_db\n-10,70,70\n3,60,61\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_levels(above)
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_levels(tmp_path / "sndr_level.csv")
+
+
 # netlist kind and spectrum
 
 def test_netlist_kind_names_the_extracted_cells(tmp_path):
