@@ -455,8 +455,16 @@ def code_deck(text, code):
     gain = [line for line in lines if line.strip().startswith("let noise_gain")]
     if len(control) != 1 or len(gain) != 1:
         raise BenchError("the offset deck has no single .control block with its noise gain")
-    kept, found = [], set()
+    kept, found, stops = [], set(), 0
     for line in lines[:control[0]]:
+        # the run stops just after the reading, the step ceiling and so every step before it as in the offset deck
+        words = line.split()
+        if words[:1] == [".tran"]:
+            if len(words) < 5:
+                raise BenchError(f"the offset deck's .tran has no step ceiling: {line}")
+            words[2] = "2.82u"
+            line = " ".join(words)
+            stops += 1
         match = re.match(r"vt([0-4])\s", line)
         if match:
             bit = int(match.group(1))
@@ -464,6 +472,8 @@ def code_deck(text, code):
             level = "pwl(0 0 1u {vdd})" if code >> bit & 1 else "0"
             line = f"vt{bit} st{bit} 0 {level}"
         kept.append(line)
+    if stops != 1:
+        raise BenchError("the offset deck has no single .tran")
     if found != set(range(5)):
         raise BenchError(f"the offset deck drives trim bits {sorted(found)}, not all five")
     kept += [".control", "run", gain[0], "let summing = v(xint.s1m) - v(xint.s1p)",

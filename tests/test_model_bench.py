@@ -257,9 +257,9 @@ def test_code_deck_holds_each_bit_of_the_code():
 
 
 def test_code_deck_keeps_every_device_line():
-    before = [line for line in OFFSET_DECK.split(".control")[0].splitlines() if not line.startswith("vt")]
+    before = [line for line in OFFSET_DECK.split(".control")[0].splitlines() if not line.startswith(("vt", ".tran"))]
     after = [line for line in bench.code_deck(OFFSET_DECK, 3).split(".control")[0].splitlines()
-             if not line.startswith("vt")]
+             if not line.startswith(("vt", ".tran"))]
     assert before == after
     assert 'echo "offset_at_code_mv = $&offset_at_code_mv"' in bench.code_deck(OFFSET_DECK, 3)
 
@@ -271,3 +271,12 @@ def test_code_deck_refuses_a_bad_code_or_deck():
         bench.code_deck(OFFSET_DECK.replace("vt3 st3", "vx3 st3"), 5)
     with pytest.raises(bench.BenchError):
         bench.code_deck(OFFSET_DECK.replace(".control", "* no control"), 5)
+    with pytest.raises(bench.BenchError):
+        bench.code_deck(OFFSET_DECK.replace(".tran", "* no tran"), 5)
+
+
+def test_code_deck_stops_after_its_reading_with_the_same_step_ceiling():
+    (line,) = [line for line in bench.code_deck(OFFSET_DECK, 16).splitlines() if line.startswith(".tran")]
+    (original,) = [line for line in OFFSET_DECK.splitlines() if line.startswith(".tran")]
+    assert line.split()[2] == "2.82u"
+    assert line.split()[3:] == original.split()[3:]
