@@ -460,3 +460,18 @@ Two layout builds at once stopped with FileNotFoundError (first integrator's fau
    take each other's file away. This was the cause of the earlier red CI that was not found. Every run of the
    drawing and picture scripts now gets its own TMPDIR from mktemp (layout/layout.mk). Four builds of ota1
    started together all ended with exit 0.
+
+Capacitor array's rows on unequal pitches (sc1, centroid test)
+   The new centroid test reads each unit's centre from the placement that the drawing script writes beside the
+   GDS. The letters of the array were point-symmetric, but each row's channel below it was only as tall as the
+   nets of that row needed, so the rows sat on unequal pitches. Cin1 p and Ci1 p then had centroids 0.96 um
+   apart in y (x was exact). Every channel is now as tall as the fullest one, which brings all four groups to
+   one centroid and makes sc1 24 um taller (302.6 um, 92,714 um2). The first integrator's configuration passed
+   on the redrawn cell (signoff run signoff/int1.toml, hand run, 16:00).
+
+Bottom plate of a MIM unit in the extraction (make mim-check)
+   Finding 35 of the design review expected Magic to give the MIM bottom plate no area capacitance. One 20 um
+   cap_cmim unit, drawn by the kit's PCell and extracted with signoff extract, has 5.541 fF from its bottom
+   plate to substrate. That is exactly the whole 21.2 by 21.2 um Metal5 plate in Magic's rules (7.136 aF/um2
+   and 27.527 aF/um), where the rim alone would give 2.687 fF. Metal5 under the MIM stays on the metal5 plane
+   beside the MIM layer's own plane, so its area is counted. No estimate is added and no pending row is needed.
