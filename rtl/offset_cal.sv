@@ -30,6 +30,8 @@ module offset_cal #(
 
     typedef enum logic [1:0] {IDLE, WAIT, COUNT} state_t;
 
+    logic [1:0]            reset_sync;
+    logic                  reset_n;
     state_t                state;
     logic                  start_seen;
     logic [WAIT_BITS-1:0]  wait_left;
@@ -42,13 +44,22 @@ module offset_cal #(
     logic       keep;
     logic [4:0] result;
 
+    // Reset synchroniser. rst_n clears every register at once, and its release reaches the state machine two
+    // edges later, so that all of them leave reset on the same edge even when start is already high.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     // the last bit of a window is counted in the same cycle, so the sum includes it
     assign trial  = kept | (5'b10000 >> step);
     assign keep   = 32'(ones) + 32'(comp_bit) < THRESHOLD;
     assign result = keep ? trial : kept;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state      <= IDLE;
             start_seen <= 1'b0;
             wait_left  <= '0;
