@@ -1,4 +1,5 @@
-// Unknown outputs of offset_cal after reset: start low or high at the release, comparator bit unknown before start.
+// Unknown outputs of offset_cal after reset: start low or high at the release, a release next to a clock edge,
+// comparator bit unknown before start.
 `timescale 1ns / 1ps
 
 module offset_cal_reset_tb;
@@ -8,13 +9,17 @@ module offset_cal_reset_tb;
     localparam int WAKE        = 128;
     localparam int FIRST       = 256;
     localparam int SEARCH_MAX  = WAKE + 5 * (SETTLE + WINDOW) + 4;
-    localparam int SCENARIOS   = 3;
+    localparam int SCENARIOS   = 6;
     localparam int PRINT_LIMIT = 20;
+
+    // release of the last three scenarios against a rising edge, ns
+    localparam real NEAR = 0.05;
 
     logic clk = 1'b0;
     always #100 clk = ~clk;
 
-    // start low at the release, start high at the release, reset low from time zero
+    // start low at the release, start high at the release, reset low from time zero, and start high with the
+    // release just before, at and just after a rising edge
     logic       rst_n [SCENARIOS];
     logic       start [SCENARIOS];
     logic       comp_bit [SCENARIOS];
@@ -26,12 +31,9 @@ module offset_cal_reset_tb;
     int checks = 0;
     int unknowns = 0;
 
+    // offset_cal keeps its own parameters, the product's
     for (genvar index = 0; index < SCENARIOS; index++) begin : scenario
-        offset_cal #(
-            .WINDOW (WINDOW),
-            .SETTLE (SETTLE),
-            .WAKE   (WAKE)
-        ) calibration (
+        offset_cal calibration (
             .clk      (clk),
             .rst_n    (rst_n[index]),
             .start    (start[index]),
@@ -46,7 +48,10 @@ module offset_cal_reset_tb;
         case (index)
             0:       return "start_low";
             1:       return "start_high";
-            default: return "reset_from_time_zero";
+            2:       return "reset_from_time_zero";
+            3:       return "release_before_edge";
+            4:       return "release_at_edge";
+            default: return "release_after_edge";
         endcase
     endfunction
 
@@ -86,6 +91,32 @@ module offset_cal_reset_tb;
         end
         #1 check(index);
         check_cycles(index, 16);
+    endtask
+
+    // Start high through a release at offset ns from a rising edge. The comparator bit is known from the release
+    // on, as the latch has decided by then.
+    task automatic release_near_edge(input int index, input real offset);
+        rst_n[index]    = 1'bx;
+        start[index]    = 1'b1;
+        comp_bit[index] = 1'bx;
+        #30 rst_n[index] = 1'b0;
+        #1 check(index);
+        check_cycles(index, 4);
+        if (offset < 0.0) begin
+            @(negedge clk);
+            #(100.0 + offset);
+        end else begin
+            @(posedge clk);
+            if (offset > 0.0) #(offset);
+        end
+        rst_n[index]    = 1'b1;
+        comp_bit[index] = 1'b0;
+        fork
+            toggle_bit(index);
+        join_none
+        check_cycles(index, FIRST);
+        finish_search(index);
+        ended[index] = 1'b1;
     endtask
 
     // Reset asserted between edges before the first clock edge, released with start low, and the comparator
@@ -149,8 +180,12 @@ module offset_cal_reset_tb;
         ended[2] = 1'b1;
     end
 
+    initial release_near_edge(3, -NEAR);
+    initial release_near_edge(4, 0.0);
+    initial release_near_edge(5, NEAR);
+
     initial begin
-        wait (ended[0] && ended[1] && ended[2]);
+        wait (ended[0] && ended[1] && ended[2] && ended[3] && ended[4] && ended[5]);
         $display("reset_unknowns = %0d", unknowns);
         $display("reset_checks = %0d", checks);
         $finish(0);

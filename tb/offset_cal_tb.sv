@@ -99,10 +99,12 @@ endpackage
 
 
 // One calibration, its stimulus and its checks. The bits come from the model with a fixed offset, or from a
-// pattern whose count in any WINDOW cycles in a row is THRESHOLD + MARGIN + SLOPE x (trim - TARGET).
+// pattern whose count in any WINDOW cycles in a row is THRESHOLD + MARGIN + SLOPE x (trim - TARGET). With
+// SHIPPED set, offset_cal keeps its own parameters and the case's WINDOW, SETTLE and WAKE are what they must be.
 module calibration_case
     import offset_cal_rules::*;
 #(
+    parameter bit  SHIPPED  = 0,
     parameter int  SOURCE   = MODEL,
     parameter int  SCENARIO = PLAIN,
     parameter real OFFSET   = 0.0,
@@ -124,6 +126,10 @@ module calibration_case
     // WAKE + 5 WINDOW cycles on, and at most four cycles of registers after WAKE + 5 (SETTLE + WINDOW).
     localparam int SEARCH_MIN = WAKE + 5 * WINDOW;
     localparam int SEARCH_MAX = WAKE + 5 * (SETTLE + WINDOW) + 4;
+    // Cycle, counted in falling edges from the one that raises start, at which the second step's trial is seen.
+    // Each later trial and the end code with done follow one SETTLE + WINDOW apart.
+    localparam int FIRST_TRIAL = 1 + WAKE + WINDOW;
+    localparam int STEP_CYCLES = SETTLE + WINDOW;
     localparam int HOLD       = 1024;
     localparam int IDLE_CHECK = 256;
     localparam int MID_WINDOW = WAKE + 2 * (SETTLE + WINDOW) + WINDOW / 2;
@@ -136,19 +142,31 @@ module calibration_case
     logic case_clk;
     assign case_clk = finished ? 1'b0 : clk;
 
-    offset_cal #(
-        .WINDOW (WINDOW),
-        .SETTLE (SETTLE),
-        .WAKE   (WAKE)
-    ) calibration (
-        .clk      (case_clk),
-        .rst_n    (rst_n),
-        .start    (start),
-        .comp_bit (comp_bit),
-        .done     (done),
-        .short    (short),
-        .trim     (trim)
-    );
+    if (SHIPPED) begin : shipped
+        offset_cal calibration (
+            .clk      (case_clk),
+            .rst_n    (rst_n),
+            .start    (start),
+            .comp_bit (comp_bit),
+            .done     (done),
+            .short    (short),
+            .trim     (trim)
+        );
+    end else begin : given
+        offset_cal #(
+            .WINDOW (WINDOW),
+            .SETTLE (SETTLE),
+            .WAKE   (WAKE)
+        ) calibration (
+            .clk      (case_clk),
+            .rst_n    (rst_n),
+            .start    (start),
+            .comp_bit (comp_bit),
+            .done     (done),
+            .short    (short),
+            .trim     (trim)
+        );
+    end
 
     if (SOURCE == MODEL) begin : loop
         real y1, y2;
@@ -226,7 +244,8 @@ module calibration_case
 
     // A search from a start edge, with the scenario's second start, to its end code and a hold after it
     task automatic judged_search();
-        int         k, last_edge, second_edge, seen_count, expected_count;
+        int         k, last_edge, second_edge, seen_count, expected_count, due;
+        int         seen_cycle [8];
         logic [4:0] seen [8];
         logic [4:0] expected [8];
         logic [4:0] code, expected_code;
@@ -247,6 +266,7 @@ module calibration_case
         last_edge     = 0;
         seen_count    = 1;
         seen[0]       = trim;
+        seen_cycle[0] = 0;
         short_flagged = 0;
         while (k < last_edge + SEARCH_MAX) begin
             @(negedge case_clk);
@@ -262,7 +282,8 @@ module calibration_case
                 short_flagged = 1;
             end
             if (trim !== seen[seen_count - 1] && seen_count < 8) begin
-                seen[seen_count] = trim;
+                seen[seen_count]       = trim;
+                seen_cycle[seen_count] = k;
                 seen_count++;
             end
         end
@@ -277,7 +298,8 @@ module calibration_case
             note($sformatf("short %b with done", short));
         code = trim;
         if (code !== seen[seen_count - 1] && seen_count < 8) begin
-            seen[seen_count] = code;
+            seen[seen_count]       = code;
+            seen_cycle[seen_count] = k;
             seen_count++;
         end
         if ($isunknown(code)) begin
@@ -308,8 +330,22 @@ module calibration_case
             end
         end
 
-        // trims applied: a trial for each step, then the end code
-        if (SCENARIO == PLAIN || SCENARIO == START_HELD) begin
+        // Trims applied after one start edge: a trial for each step, then the end code. The first trial is the
+        // reset value and each later one differs from the one before, so the nth change is the trial of step n.
+        if (SCENARIO == PLAIN || SCENARIO == START_HELD || SCENARIO == RESET_IN_WAKE ||
+            SCENARIO == RESET_IN_WINDOW) begin
+            due = FIRST_TRIAL + 4 * STEP_CYCLES;
+            if (k != due)
+                note($sformatf("done at cycle %0d, due at %0d", k, due));
+            for (int index = 1; index < seen_count && index <= 4; index++) begin
+                due = FIRST_TRIAL + (index - 1) * STEP_CYCLES;
+                if (seen_cycle[index] != due) begin
+                    note($sformatf("step %0d trial applied at cycle %0d, due at %0d", index, seen_cycle[index],
+                                   due));
+                    break;
+                end
+            end
+
             expected_count = 0;
             for (int step = 0; step <= 5; step++) begin
                 logic [4:0] value;
@@ -348,6 +384,7 @@ module calibration_case
         why      = "";
         if (SOURCE == PATTERN) name = pattern_name(ID);
         else name = $sformatf("%s_%+.2fmV", scenario_name(SCENARIO), OFFSET * 1.0e3);
+        if (SHIPPED) name = {"shipped_", name};
 
         rst_n = 1'b0;
         start = 1'b0;
@@ -372,6 +409,71 @@ module calibration_case
 endmodule
 
 
+// Start held high through a reset release a little before or after a rising edge. The release must reach the
+// state machine through the two synchroniser flops, so short rises on the third rising edge after the release.
+module release_case #(
+    parameter real OFFSET = 0.05
+) (
+    input  logic clk,
+    output logic finished,
+    output logic failed
+);
+
+    localparam int EDGES = 8;
+
+    logic       rst_n, start, comp_bit, done, short;
+    logic [4:0] trim;
+    string      name, side, why;
+
+    offset_cal calibration (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .comp_bit (comp_bit),
+        .done     (done),
+        .short    (short),
+        .trim     (trim)
+    );
+
+    initial begin
+        finished = 1'b0;
+        failed   = 1'b0;
+        why      = "";
+        if (OFFSET < 0.0) side = "before";
+        else side = "after";
+        name     = $sformatf("release_%0.2fns_%s_edge", (OFFSET < 0.0) ? -OFFSET : OFFSET, side);
+        rst_n    = 1'b0;
+        start    = 1'b1;
+        comp_bit = 1'b0;
+
+        repeat (4) @(posedge clk);
+        if (OFFSET < 0.0) begin
+            @(negedge clk);
+            #(100.0 + OFFSET);
+        end else begin
+            #(OFFSET);
+        end
+        rst_n = 1'b1;
+
+        for (int edge_count = 1; edge_count <= EDGES && why == ""; edge_count++) begin
+            @(posedge clk);
+            #1;
+            if (short !== (edge_count >= 3))
+                why = $sformatf("short %b after rising edge %0d from the release", short, edge_count);
+            else if (done !== 1'b0 || trim !== 5'b10000)
+                why = $sformatf("done %b, trim %b after rising edge %0d from the release", done, trim, edge_count);
+        end
+
+        if (why != "") begin
+            failed = 1'b1;
+            $display("FAIL %s: %s", name, why);
+        end
+        finished = 1'b1;
+    end
+
+endmodule
+
+
 module offset_cal_tb;
 
     import offset_cal_rules::*;
@@ -379,7 +481,8 @@ module offset_cal_tb;
     localparam int SWEEP    = 21;
     localparam int SPECIAL  = 5;
     localparam int PATTERNS = 12;
-    localparam int CASES    = SWEEP + SPECIAL + PATTERNS;
+    localparam int PRODUCT  = 3;
+    localparam int CASES    = SWEEP + SPECIAL + PATTERNS + PRODUCT;
     localparam int LIMIT    = 100000;
 
     logic clk = 1'b0;
@@ -440,6 +543,15 @@ module offset_cal_tb;
         tie_bit0_window_2048 (.clk(clk), .finished(finished[BASE + 10]), .failed(failed[BASE + 10]));
     calibration_case #(.SOURCE(PATTERN), .ID(11), .TARGET(21), .EXPECTED(20), .WINDOW(32))
         tie_bit0_window_32 (.clk(clk), .finished(finished[BASE + 11]), .failed(failed[BASE + 11]));
+
+    // offset_cal with its own parameters, and its reset released next to a clock edge
+    localparam int SHIPPED = BASE + PATTERNS;
+    calibration_case #(.SHIPPED(1), .OFFSET(6.2e-3), .WINDOW(8192), .SETTLE(16), .WAKE(128))
+        shipped_parameters (.clk(clk), .finished(finished[SHIPPED]), .failed(failed[SHIPPED]));
+    release_case #(.OFFSET(-0.05))
+        release_before_edge (.clk(clk), .finished(finished[SHIPPED + 1]), .failed(failed[SHIPPED + 1]));
+    release_case #(.OFFSET(0.05))
+        release_after_edge (.clk(clk), .finished(finished[SHIPPED + 2]), .failed(failed[SHIPPED + 2]));
 
     initial begin
         int cycle, waiting;

@@ -18,7 +18,7 @@ def small_bench(name):
 
 def test_tie_rule_run_counts_its_failed_cases():
     figures, notes = logic_bench.parse((CASES / "logic_bench_tie_rule.log").read_text(), MODEL)
-    assert figures == {"failures": 8, "cases": 38}
+    assert figures == {"failures": 8, "cases": 41}
     assert notes[2] == "FAIL tie_every_step: end code 31, expected 0; 5 trims applied, expected 6"
 
 
@@ -29,8 +29,8 @@ def test_reset_run_prints_twenty_of_its_unknowns():
 
 
 def test_clean_run():
-    figures, notes = logic_bench.parse("failures = 0\ncases = 38\n", MODEL)
-    assert figures == {"failures": 0, "cases": 38} and notes == []
+    figures, notes = logic_bench.parse("failures = 0\ncases = 41\n", MODEL)
+    assert figures == {"failures": 0, "cases": 41} and notes == []
 
 
 # outputs that must not pass
