@@ -23,5 +23,6 @@ if ! make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/f
 fi
 
 # Read: the router's metrics (5_2_route.json), the KLayout deck's markers (6_drc.lyrdb), each corner's worst
-# slack from the final report (6_corner_slack.rpt) and the flow's own worst in its metrics (6_report.json).
+# setup, hold, recovery and removal slack from the final report (6_corner_slack.rpt) and the flow's own worst
+# in its metrics (6_report.json).
 python3 "$root/scripts/flow_report.py" --logs "$logs" --reports "$reports"

@@ -1,4 +1,4 @@
-"""Figures of an ORFS run of the calibration logic: violations and worst slack over its corners."""
+"""Figures of an ORFS run of the calibration logic: violations and worst slack of each check over its corners."""
 
 import argparse
 import json
@@ -8,7 +8,10 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-CHECKS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
+CHECKS = ("setup", "hold", "recovery", "removal")
+
+# the flow's own worst over the corners, which must agree
+METRICS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
 
 # Global density and window coverage are chip-level rules that only fill after assembly can meet, and signoff
 # leaves them out of a plain block's drc too. Markers under any other rule count.
@@ -88,6 +91,8 @@ def corner_slacks(path):
         fields = line.split()
         if len(fields) != 3 or fields[1] not in CHECKS:
             raise ReportError(f"{path}:{number}: cannot read {line!r}")
+        if (fields[0], fields[1]) in slacks:
+            raise ReportError(f"{path}:{number}: a second {fields[1]} slack at {fields[0]}")
         try:
             seconds = float(fields[2])
         except ValueError:
@@ -112,12 +117,12 @@ def figures(logs, reports):
     final = Path(logs) / "6_report.json"
     metrics = read_metrics(final)
     result = {"violations": violations}
-    for check, key in CHECKS.items():
+    for check in CHECKS:
         value = worst(slacks, check)
-        # the flow's own worst, in ns, must be the same number
-        reference = metric(metrics, key, final)
-        if abs(value - reference) > 1e-3:
-            raise ReportError(f"worst {check} slack {value:.4f} ns over the corners, but {reference} in {final}")
+        if check in METRICS:
+            reference = metric(metrics, METRICS[check], final)
+            if abs(value - reference) > 1e-3:
+                raise ReportError(f"worst {check} slack {value:.4f} ns over the corners, but {reference} in {final}")
         result[f"{check}_slack_ns"] = value
     return result
 
@@ -133,8 +138,8 @@ def main(argv=None):
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
     print(f"violations = {result['violations']}")
-    print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+    for check in CHECKS:
+        print(f"{check}_slack_ns = {result[f'{check}_slack_ns']:.4f}")
     return 0
 
 

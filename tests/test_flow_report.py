@@ -24,18 +24,23 @@ def test_known_run_figures():
     assert result["violations"] == 6
     assert result["setup_slack_ns"] == pytest.approx(98.5531, abs=1e-4)
     assert result["hold_slack_ns"] == pytest.approx(0.13163, abs=1e-5)
+    assert result["recovery_slack_ns"] == pytest.approx(197.811, abs=1e-3)
+    assert result["removal_slack_ns"] == pytest.approx(0.18312, abs=1e-5)
 
 
 def test_known_run_printed(capsys):
     assert report.main(["--logs", str(RUN), "--reports", str(RUN)]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "violations = 6", "setup_slack_ns = 98.5531", "hold_slack_ns = 0.1316"]
+        "violations = 6", "setup_slack_ns = 98.5531", "hold_slack_ns = 0.1316",
+        "recovery_slack_ns = 197.8108", "removal_slack_ns = 0.1831"]
 
 
 def test_corner_slacks_in_ns():
     slacks = report.corner_slacks(RUN / "6_corner_slack.rpt")
     assert slacks["slow", "hold"] == pytest.approx(0.39054, abs=1e-5)
     assert slacks["fast", "setup"] == pytest.approx(99.4426, abs=1e-4)
+    assert slacks["slow", "removal"] == pytest.approx(0.55518, abs=1e-5)
+    assert slacks["fast", "recovery"] == pytest.approx(199.0293, abs=1e-4)
 
 
 def test_density_markers_left_out():
@@ -48,10 +53,11 @@ def test_route_violations_add_antenna_nets():
 
 # worst over the corners
 
+@pytest.mark.parametrize("check", report.CHECKS)
 @pytest.mark.parametrize("slow, fast", [(0.42, -0.07), (-0.07, 0.42)])
-def test_worst_of_unequal_corners(slow, fast):
-    slacks = {("slow", "hold"): slow, ("fast", "hold"): fast}
-    assert report.worst(slacks, "hold") == -0.07
+def test_worst_of_unequal_corners(check, slow, fast):
+    slacks = {("slow", check): slow, ("fast", check): fast}
+    assert report.worst(slacks, check) == -0.07
 
 
 def test_worst_needs_every_corner():
@@ -76,6 +82,28 @@ def test_untimed_check_fails(run):
     (run / "6_corner_slack.rpt").write_text("slow setup 1e+30\nslow hold 1e-10\nfast setup 1e-7\nfast hold 1e-10\n")
     with pytest.raises(report.ReportError, match="no setup path"):
         report.figures(run, run)
+
+
+def test_untimed_removal_fails(run):
+    path = run / "6_corner_slack.rpt"
+    path.write_text(path.read_text().replace("fast removal 1.8312008853715867e-10", "fast removal 1e30"))
+    with pytest.raises(report.ReportError, match="no removal path timed at fast"):
+        report.figures(run, run)
+
+
+def test_report_without_recovery_fails(run):
+    path = run / "6_corner_slack.rpt"
+    lines = [line for line in path.read_text().splitlines() if " recovery " not in line]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(report.ReportError, match="no recovery slack for the corner slow, fast"):
+        report.figures(run, run)
+
+
+def test_repeated_line_fails(run):
+    path = run / "6_corner_slack.rpt"
+    path.write_text(path.read_text() + "slow removal 9e-10\n")
+    with pytest.raises(report.ReportError, match="second removal slack at slow"):
+        report.corner_slacks(path)
 
 
 def test_truncated_drc_database_fails():
