@@ -460,3 +460,39 @@ Two layout builds at once stopped with FileNotFoundError (first integrator's fau
    take each other's file away. This was the cause of the earlier red CI that was not found. Every run of the
    drawing and picture scripts now gets its own TMPDIR from mktemp (layout/layout.mk). Four builds of ota1
    started together all ended with exit 0.
+
+Calibration logic
+-----------------
+
+A 64-cycle wake-up wait passed the logic bench (logic, found in review)
+   Every case handed offset_cal its own WINDOW, SETTLE and WAKE, so a wrong default in the RTL was never
+   simulated, and the only timing check was a window of 65 cycles around the end of the search. One case now
+   leaves offset_cal on its own defaults while the bench expects 8192, 16 and 128. Every case with a single
+   start edge checks the exact cycle of each trial and of done, counted in falling edges from the one that raises
+   start: 1 + WAKE + WINDOW for the second step's trial, then one SETTLE + WINDOW apart up to done. We ran the
+   bench on copies of the RTL with the defect planted. A 64-cycle default WAKE failed the new case alone (done
+   at cycle 41,089, due at 41,153), and one extra settling cycle failed the 37 cases that have one start edge.
+
+Reset released straight into the state machine (logic, flow, found in review)
+   With start already high, a release of rst_n within the reset tree's skew of a clock edge could let some
+   registers take that edge and others not, so the search could run with short still low and the inputs
+   connected. The release now
+   goes through two flops on clk, and rst_n still clears every register at once. The reset test adds a release
+   50 ps before, at and 50 ps after a rising edge with start high, and the logic bench checks that short rises on
+   the third rising edge after a release 50 ps before or after an edge. Without the synchroniser, or with one
+   flop, both of those cases failed. The flow times the synchroniser's output into the other registers' reset
+   pins as recovery and removal, and rst_n is a false path into the synchroniser. After routing, the worst
+   recovery slack was 197.81 ns (slow) and the worst removal slack 0.183 ns (fast, an unbuffered run from the
+   last synchroniser flop).
+
+comp_bit constrained 20 ns after the clock edge (flow)
+   The constraint gave comp_bit the generic 20 ns input delay. The logic is clocked on the rise of p2 and the
+   comparator decides at its fall, so the bit changes about 100 ns after each rising edge, which is now the
+   input delay. The worst setup path now runs from comp_bit into the ones counter, with 98.12 ns of slack at the
+   slow corner against 98.55 ns in the last recorded run.
+
+Icarus traps met in the logic bench
+   Icarus 13 stops on an inside expression ("sorry: not supported yet"), so the bench compares the scenario
+   with each value in turn. A conditional between two string literals of different lengths padded the shorter one
+   with a leading blank when printed with %s, which put a space into a case name, so the name is now assigned in
+   an if statement.
