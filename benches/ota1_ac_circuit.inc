@@ -71,8 +71,9 @@ rinp ips inp 100
 ein ind 0 fb 0 -0.5
 vacn ins ind dc 0.3 ac 0.5 180 pulse(0.3 {0.3-step/2} 5n 0.2n 0.2n 1 2)
 rinn ins inn 100
-* output common mode: sense node driven to vbcm plus the common-mode error
-ecm cmdrv 0 value={v(vbcm) + 4*(0.5*(v(outp)+v(outn)) - v(vcm))}
+* output common mode: sense node driven to vbcm plus the common-mode error, with the gain of 1
+* that the circuit's refresh and sense capacitors settle to
+ecm cmdrv 0 value={v(vbcm) + 0.5*(v(outp)+v(outn)) - v(vcm)}
 lcm cmdrv cms 1e12
 .ends dcloop
 

@@ -91,7 +91,8 @@ esp dcp 0 value={0.3 + 0.5*v(fb)}
 lsp dcp snp 1e12
 esn dcn 0 value={0.3 - 0.5*v(fb)}
 lsn dcn snn 1e12
-ecm cmd 0 value={v(vbcm) + 4*(0.5*(v(op)+v(on)) - v(vcm))}
+* common-mode gain of 1, as the circuit's refresh and sense capacitors settle to
+ecm cmd 0 value={v(vbcm) + 0.5*(v(op)+v(on)) - v(vcm)}
 lcm cmd cms 1e12
 .ends dcloops
 
