@@ -5,7 +5,9 @@ First OTA noise in the first integrator's charge-transfer phase, trim code 16
 * inband_noise_uvrms is the OTA's own noise referred to its input from 20 Hz to 25 kHz, flicker and
 * thermal. sampled_noise_v2 is the OTA's wideband thermal noise at the outputs, integrated to 10 times
 * the closed-loop bandwidth, referred to the modulator input through beta and the gain
-* (Cin1 + Cdac1 + Cg + Cp)/Cin1, and divided by OSR = 100 for its in-band share.
+* (Cin1 + Cdac1 + Cg)/Cin1, and divided by OSR = 100 for its in-band share. Only those capacitors
+* are reset every p1 and carry the sampled error into Ci1. Ci1, Cp and the summing node's wiring keep
+* their charge, so Cp narrows the noise bandwidth through beta and adds no gain.
 * The series source vn does not see the pair's gate capacitance Cp, while the devices' own noise
 * moves the summing node and does. Beta for the devices is therefore taken from the vn transfer
 * with Cp, the pair's gate capacitance at the operating point, added to the summing node.
@@ -70,7 +72,8 @@ esp dcp 0 value={0.3 + 0.5*v(fb)}
 lsp dcp snp 1e12
 esn dcn 0 value={0.3 - 0.5*v(fb)}
 lsn dcn snn 1e12
-ecm cmd 0 value={v(xdut.vbcm) + 4*(0.5*(v(op)+v(on)) - v(vcm))}
+* common-mode gain of 1, as the circuit's refresh and sense capacitors settle to
+ecm cmd 0 value={v(xdut.vbcm) + 0.5*(v(op)+v(on)) - v(vcm)}
 lcm cmd xdut.cms 1e12
 
 * noise input in series with the OTA's inp pin
@@ -98,6 +101,8 @@ set num_threads=1
 op
 let ci1 = 12p
 let cin1 = 2.4p
+let cdac1 = 0.6p
+let cg = 8.3f
 let osr = 100
 let cp = @n.xdut.xm1.nsg13_lv_pmos[cgg]
 
@@ -110,7 +115,7 @@ let fcl_hz = -1
 meas ac fcl_hz when hm=hcut fall=1
 let fmax = 10*fcl_hz
 let cl_bw_mhz = fcl_hz/1e6
-let noise_gain = (op1.ci1/op1.cin1)*(1/beta - 1)
+let noise_gain = (op1.cin1 + op1.cdac1 + op1.cg)/op1.cin1
 let cp_pf = op1.cp*1e12
 set fstop = "$&fmax"
 
