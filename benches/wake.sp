@@ -54,7 +54,7 @@ xmod vinp vinn clk vrefp vrefn trim0 trim1 trim2 trim3 trim4 short q qb p2 vdd 0
 * notes); the top and tone benches stopped with it, so they keep gear
 .options method=trap
 .tran 2n {t_stop}
-.save v(xmod.xbias.x) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
+.save v(xmod.xbias.x) v(xmod.vcm) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 
 .control
 run
@@ -74,17 +74,19 @@ let y1_wake = -1
 let y1_end = -1
 let y2_wake = -1
 let y2_end = -1
+let vcm_end = -1
 meas tran vx_wake avg v(xmod.xbias.x) from=$&t_wake to=$&t_wake_end
 meas tran vx_end avg v(xmod.xbias.x) from=$&t_last to=$&t_last_end
 meas tran y1_wake avg y1cm from=$&t_wake to=$&t_wake_end
 meas tran y1_end avg y1cm from=$&t_last to=$&t_last_end
 meas tran y2_wake avg y2cm from=$&t_wake to=$&t_wake_end
 meas tran y2_end avg y2cm from=$&t_last to=$&t_last_end
+meas tran vcm_end avg v(xmod.vcm) from=$&t_last to=$&t_last_end
 
 * The reference current is the voltage across the reference resistor over its value,
 * so its relative error is that of the voltage.
 let ok = 1
-foreach value vx_wake vx_end y1_wake y1_end y2_wake y2_end
+foreach value vx_wake vx_end y1_wake y1_end y2_wake y2_end vcm_end
   if $value le 0
     let ok = 0
   end
@@ -95,11 +97,13 @@ if ok gt 0
   let wake_y2_cm_mv = 1e3 * abs(y2_wake - y2_end)
   let y1_cm_v = y1_end
   let y2_cm_v = y2_end
+  let y1_cm_offset_mv = 1e3 * (y1_end - vcm_end)
   echo "wake_iref_pct = $&wake_iref_pct"
   echo "wake_y1_cm_mv = $&wake_y1_cm_mv"
   echo "wake_y2_cm_mv = $&wake_y2_cm_mv"
   echo "y1_cm_v = $&y1_cm_v"
   echo "y2_cm_v = $&y2_cm_v"
+  echo "y1_cm_offset_mv = $&y1_cm_offset_mv"
 else
   echo "wake bench: a measure failed, no figures printed"
 end
