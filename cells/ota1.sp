@@ -23,7 +23,7 @@ xtrim xp xn ib t0 t1 t2 t3 t4 vdd vss ota1_trim
 * class AB output, side p
 * xm5 and xm7 are shorter than the loads so that the first-stage outputs stay light. Their
 * current therefore rises faster over the corners than the bias current.
-xm5p sp xp vss vss sg13_lv_nmos w=5.7u l=1u ng=4 $ pull-down, 46 uA at tt, fingers as narrow as its replica's
+xm5p sp xp vss vss sg13_lv_nmos w=5.7u l=1u ng=2 $ pull-down, 46 uA at tt
 xm9p outp vbc sp vss sg13_lv_nmos w=32u l=0.5u ng=8 $ cascode for output resistance, gain
 xm7p mp xp vss vss sg13_lv_nmos w=3.4u l=1u ng=2 $ 26 uA, drives the side n pull-up
 xm10p gn vbc mp vss sg13_lv_nmos w=16u l=0.5u ng=4 $ xm9's current density, so xm7 sees the same vds as xm5
@@ -33,7 +33,7 @@ xm8p gp gp vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ mirror diode
 xm6p outp gp vdd vdd sg13_lv_pmos w=12u l=1u ng=4 $ 2x xm8 in equal fingers, a low ratio for the mirror's noise
 
 * class AB output, side n
-xm5n sn xn vss vss sg13_lv_nmos w=5.7u l=1u ng=4 $ same as xm5p
+xm5n sn xn vss vss sg13_lv_nmos w=5.7u l=1u ng=2 $ same as xm5p
 xm9n outn vbc sn vss sg13_lv_nmos w=32u l=0.5u ng=8 $ same as xm9p
 xm7n mn xn vss vss sg13_lv_nmos w=3.4u l=1u ng=2 $ same as xm7p
 xm10n gp vbc mn vss sg13_lv_nmos w=16u l=0.5u ng=4 $ same as xm10p
@@ -64,15 +64,20 @@ xmcn sn cmg vss vss sg13_lv_nmos w=4u l=1u ng=2 $ same as xmcp
 xrcm cms cmg vss rppd w=1u l=1u $ loop-break point, about 300 Ohm
 
 * CMFB reference gate voltage
-* xmcp carries the small difference between the xm6 and xm5 currents, which moved from 2.8 to
-* 9.4 uA over the corners against a fixed 2.5 uA reference. Quarter-size replicas of both, fed
-* from the same gates, leave that difference in the diode, so vbcm follows what xmcp needs.
-xm6ra rcm gp vdd vdd sg13_lv_pmos w=3u l=1u ng=1 $ a quarter of xm6p, one of its fingers
-xm6rb rcm gn vdd vdd sg13_lv_pmos w=3u l=1u ng=1 $ a quarter of xm6n
-xrcmr rcm vbcm vss rppd w=0.5u l=21u $ about 11 kOhm, puts the replicas' drains near vcm as xm6 sees it
-xm5ra vbcm xp vss vss sg13_lv_nmos w=1.425u l=1u ng=1 $ a quarter of xm5p, one of its fingers
-xm5rb vbcm xn vss vss sg13_lv_nmos w=1.425u l=1u ng=1 $ a quarter of xm5n
-xmcb vbcm vbcm vss vss sg13_lv_nmos w=2u l=1u ng=1 $ vbcm, the gate level xmcp needs at vcm, half of xmcp
+* xmcp carries the small difference between the xm6 and xm5 currents, which grows about threefold
+* from slow_cold to fast_hot, so a fixed reference left the output common mode 26 mV low and 31 mV
+* high. Replicas of xm7 with its cascode and mirror, and of xm5, all on the first-stage outputs,
+* leave half that difference in the diode, so vbcm follows what xmcp needs. They stay off gp and
+* gn, where the mirror pole sets the margin.
+xm7ra mr xp vss vss sg13_lv_nmos w=1.7u l=1u ng=1 $ one finger of xm7p, half its current
+xm7rb mr xn vss vss sg13_lv_nmos w=1.7u l=1u ng=1 $ one finger of xm7n
+xm10r rm vbc mr vss sg13_lv_nmos w=16u l=0.5u ng=4 $ as xm10, so the replicas see xm7's vds
+xm8r rm rm vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ as xm8
+xm6r rcm rm vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ half of xm6, a quarter of both sides' pull-up
+xrcmr rcm vbcm vss rppd w=0.5u l=21u $ about 11 kOhm, puts xm6r's drain near vcm as xm6 sees it
+xm5ra vbcm xp vss vss sg13_lv_nmos w=1.525u l=1u ng=1 $ a quarter of xm5p, widened for its narrow channel
+xm5rb vbcm xn vss vss sg13_lv_nmos w=1.525u l=1u ng=1 $ a quarter of xm5n
+xmcb vbcm vbcm vss vss sg13_lv_nmos w=2.2u l=1u ng=1 $ a little over half of xmcp, which centres the clocked common mode over the corners
 
 * CMFB sense capacitors
 xcsp cms outp cap_cmim w=11.5u l=11.5u $ 0.2 pF, twice the refresh caps
