@@ -202,17 +202,17 @@ foreach bit xb0 xb1 xb2 xb3 xb4
   end
 end
 let other = 0
-foreach dev xmbias xmtail xmrs xmcbp xs1pb xs1nb xs3pb xs3nb
+foreach dev xmbias xmtail xmrs xm8r xm6r xs1pb xs1nb xs3pb xs3nb
   foreach part idid ididedge rgate rdrain rsource rbulk rwell rjund rjuns ibd ibs igs igd igig
     let other = other + onoise_total_n.xdut.{$dev}.nsg13_lv_pmos_{$part}^2
   end
 end
-foreach dev xmr9 xmcb xs1p xs1n xs2p xs2n xs3p xs3n xs4p xs4n
+foreach dev xmr9 xmcb xm7ra xm7rb xm10r xm5ra xm5rb xs1p xs1n xs2p xs2n xs3p xs3n xs4p xs4n
   foreach part idid ididedge rgate rdrain rsource rbulk rwell rjund rjuns ibd ibs igs igd igig
     let other = other + onoise_total_n.xdut.{$dev}.nsg13_lv_nmos_{$part}^2
   end
 end
-foreach dev xrr xrcm
+foreach dev xrr xrcm xrcmr
   let other = other + "onoise_total_n.xdut.{$dev}.nr1_body thermal noise"^2
 end
 
