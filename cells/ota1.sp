@@ -77,7 +77,7 @@ xm6r rcm rm vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ half of xm6, a quarter of both
 xrcmr rcm vbcm vss rppd w=0.5u l=21u $ about 11 kOhm, puts xm6r's drain near vcm as xm6 sees it
 xm5ra vbcm xp vss vss sg13_lv_nmos w=1.525u l=1u ng=1 $ a quarter of xm5p, widened for its narrow channel
 xm5rb vbcm xn vss vss sg13_lv_nmos w=1.525u l=1u ng=1 $ a quarter of xm5n
-xmcb vbcm vbcm vss vss sg13_lv_nmos w=2.2u l=1u ng=1 $ a little over half of xmcp, which centres the clocked common mode over the corners
+xmcb vbcm vbcm vss vss sg13_lv_nmos w=2.2u l=1u ng=1 $ vbcm, the gate level xmcp needs at vcm, a little over half of xmcp
 
 * CMFB sense capacitors
 xcsp cms outp cap_cmim w=11.5u l=11.5u $ 0.2 pF, twice the refresh caps

@@ -460,3 +460,73 @@ Two layout builds at once stopped with FileNotFoundError (first integrator's fau
    take each other's file away. This was the cause of the earlier red CI that was not found. Every run of the
    drawing and picture scripts now gets its own TMPDIR from mktemp (layout/layout.mk). Four builds of ota1
    started together all ended with exit 0.
+
+First OTA, third review
+-----------------------
+
+The benches held the output common mode with four times the circuit's gain (ota1_ac, ota1_loop, ota1_noise)
+   Each static bench drove the sense node cms to vbcm plus four times the output common-mode error, while the
+   refresh and sense capacitors of the circuit settle it to vbcm plus the error itself. The benches therefore
+   read the OTA about a quarter of its real common-mode error away from vcm. They now use a gain of 1, and
+   with it the headroom bench showed the circuit's own static common mode at 26 mV below vcm at slow_cold
+   and 31 mV above it at fast_hot (schematic, before the fix below).
+
+Output common mode 26 mV low at slow_cold and 31 mV high at fast_hot (ota1_headroom, wake)
+   The CMFB device xmcp carries the difference between the xm6 and xm5 currents. That difference is small
+   beside either current, and it went from 2.8 uA at slow_cold to 9.4 uA at fast_hot, while vbcm came from a
+   fixed 2.5 uA diode. vbcm is now made by replicas. Two single fingers of xm7 on xp and xn, a copy of xm10
+   as their cascode and a copy of xm8 and half of xm6 as their mirror push a quarter of both sides' pull-up
+   current into vbcm, and two quarter-size copies of xm5 on xp and xn pull a quarter of both pull-downs out,
+   so the diode xmcb is left with half of what xmcp needs.
+
+   The first version copied xm6 directly, with its gates on gp and gn. It centred the common mode just as
+   well, but the extra gate load on the mirror nodes took 3.8 degrees off the margin (ota1_loop, tt,
+   schematic). Its xm5 copies were single fingers of an xm5 drawn in four fingers, so that they matched, and
+   that drawing alone took the extracted step at slow_cold from 76.3 to 86.2 ns (76.5 ns on the schematic).
+   xm5 is therefore drawn in two fingers again, and its copies are 1.525 um wide, where a quarter would be
+   1.425 um, because the narrow channel lost 9 % of the current at slow_cold and 5 % at fast_hot. The diode
+   was sized last, at 2.2 um.
+
+   With the fix the static common mode is -0.6, -12.8 and +6.4 mV (tt, slow_cold, fast_hot, schematic)
+   against the bias cell's vcm, and the extracted step settles in 76.0 ns at slow_cold. The clocked circuit
+   does not settle where the static bench does. The wake-up bench read y1's common mode at -17.3 mV at
+   slow_cold (extracted), so the row of +/-10 mV is not met there. The first version had read +8.6 mV
+   (static +4.1) at slow_cold and -6.6 mV (static -7.9) at fast_hot, so the difference between the two
+   benches moves with the design and cannot be set once. With xm5 in two fingers the CMFB device carries
+   only 2.7 uA at slow_cold, and a narrower xm5 (5.2 um) that raised it to 6.5 uA cost 2.5 degrees of
+   margin and took the extracted step to 88.4 ns, where the code 16 transfer overshot its final value by
+   0.43 mV at 75 to 80 ns against a band of 0.27 mV. A reference that follows the clocked common mode
+   itself was not tried.
+
+   The replicas draw about 50 uA at tt (340 uA for the OTA in ota1_ac against 289 uA in attempt 3 of the
+   noise records), about 60 uW. The margin is 50.3, 50.2 and 48.8 degrees (extracted), 0.7 to 0.8 degrees
+   below the last CI run, whose benches still had the old common-mode gain.
+
+The sampled noise was referred with a gain that included Cp (ota1_noise)
+   The bench referred the summing node's noise at the end of p2 to the input with
+   (Cin1 + Cdac1 + Cg + Cp)/Cin1 = 1.745, but only the capacitors that are reset every p1 carry the sampled
+   error into Ci1. The gain is now (Cin1 + Cdac1 + Cg)/Cin1 = 1.253, and Cp stays in the feedback factor
+   that sets the noise bandwidth. The sampled term is 0.99e-10, 0.80e-10 and 1.27e-10 V^2 (tt, slow_cold,
+   fast_hot, estimate from .noise on the schematic), so its row is met. A fourth sizing attempt on the
+   in-band row is recorded with the other three and left it at 9.63 uVrms at fast_hot.
+
+Class AB headroom at the ends of the swing (ota1_headroom)
+   The headroom bench now reads xm5, xm7, xm9, xm10, the CMFB device and xm6 at the centre and with the
+   outputs held 0.23 V either side of the common mode, where y1 goes at -2 dBFS. The row is not met. At
+   the low output the cascode xm9 has 25 to 45 mV across it against a vdsat of 130 to 180 mV, because the
+   pull-down drains sit near 0.37 V for xm5, whose vdsat of 0.18 to 0.26 V follows the loads' overdrive.
+   At slow_cold xm10 is out of saturation at the centre too (53 mV against 122 mV), as the cell's comment
+   says, and xm6 keeps 20 mV at the top of the swing. The worst figures are -113, -108 and -126 mV (tt,
+   slow_cold, fast_hot, schematic). Meeting 80 mV at both ends needs about 210 mV for the two vdsat together
+   at a 0.37 V output, so the output stage has to be rebuilt (without the cascode, or with a pull-down at a
+   lower overdrive), and that was not tried.
+
+The first OTA's two crossing misses stay (crossings configuration under reviews)
+   With the common-mode fix the first OTA's UGBW at ff_passive_slow is 28.1 MHz against 30 (28.3 before) and
+   the loop margin at ss_passive_fast is 40.1 degrees against 45 (40.9 before), both extracted. They are the
+   two ends of the first stage's gm over Cc. At ff_passive_slow the rppd current is low, gm per current falls
+   at 70 C and Cc is at its largest. At ss_passive_fast all three go the other way, and the p1 crossover
+   reaches 41.8 MHz against 36.1 MHz at slow_cold, where the margin is 50.2 degrees. A smaller Cc or a larger
+   tail for the first corner takes margin from the second, and the settling at slow_cold (76.0 ns against
+   80 ns) leaves no room for a larger Rz. Mending both needs a first-stage bias whose gm tracks 1/Cc over
+   temperature, or a faster class AB stage, and neither was tried.
