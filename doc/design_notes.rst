@@ -489,10 +489,10 @@ Output common mode 26 mV low at slow_cold and 31 mV high at fast_hot (ota1_headr
 
    With the fix the static common mode is -0.6, -12.8 and +6.4 mV (tt, slow_cold, fast_hot, schematic)
    against the bias cell's vcm, and the extracted step settles in 76.0 ns at slow_cold. The clocked circuit
-   does not settle where the static bench does. The wake-up bench read y1's common mode at -17.3 mV at
-   slow_cold (extracted), so the row of +/-10 mV is not met there. The first version had read +8.6 mV
-   (static +4.1) at slow_cold and -6.6 mV (static -7.9) at fast_hot, so the difference between the two
-   benches moves with the design and cannot be set once. With xm5 in two fingers the CMFB device carries
+   does not settle where the static bench does. The wake-up bench read y1's common mode at +6.2, -17.3 and
+   +13.6 mV (tt, slow_cold, fast_hot, extracted), so the row of +/-10 mV is not met at slow_cold and
+   fast_hot. The first version had read +8.6 mV (static +4.1) at slow_cold and -6.6 mV (static -7.9) at
+   fast_hot, so the difference between the two benches moves with the design and cannot be set once. With xm5 in two fingers the CMFB device carries
    only 2.7 uA at slow_cold, and a narrower xm5 (5.2 um) that raised it to 6.5 uA cost 2.5 degrees of
    margin and took the extracted step to 88.4 ns, where the code 16 transfer overshot its final value by
    0.43 mV at 75 to 80 ns against a band of 0.27 mV. A reference that follows the clocked common mode
