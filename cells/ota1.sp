@@ -64,8 +64,20 @@ xmcn sn cmg vss vss sg13_lv_nmos w=4u l=1u ng=2 $ same as xmcp
 xrcm cms cmg vss rppd w=1u l=1u $ loop-break point, about 300 Ohm
 
 * CMFB reference gate voltage
-xmcbp vbcm ib vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 2.5 uA
-xmcb vbcm vbcm vss vss sg13_lv_nmos w=2u l=1u ng=1 $ vbcm, the gate level xmcp needs at vcm
+* xmcp carries the small difference between the xm6 and xm5 currents, which grows about threefold
+* from slow_cold to fast_hot, so a fixed reference left the output common mode 26 mV low and 31 mV
+* high. Replicas of xm7 with its cascode and mirror, and of xm5, all on the first-stage outputs,
+* leave half that difference in the diode, so vbcm follows what xmcp needs. They stay off gp and
+* gn, where the mirror pole sets the margin.
+xm7ra mr xp vss vss sg13_lv_nmos w=1.7u l=1u ng=1 $ one finger of xm7p, half its current
+xm7rb mr xn vss vss sg13_lv_nmos w=1.7u l=1u ng=1 $ one finger of xm7n
+xm10r rm vbc mr vss sg13_lv_nmos w=16u l=0.5u ng=4 $ as xm10, so the replicas see xm7's vds
+xm8r rm rm vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ as xm8
+xm6r rcm rm vdd vdd sg13_lv_pmos w=6u l=1u ng=2 $ half of xm6, a quarter of both sides' pull-up
+xrcmr rcm vbcm vss rppd w=0.5u l=21u $ about 11 kOhm, puts xm6r's drain near vcm as xm6 sees it
+xm5ra vbcm xp vss vss sg13_lv_nmos w=1.525u l=1u ng=1 $ a quarter of xm5p, widened for its narrow channel
+xm5rb vbcm xn vss vss sg13_lv_nmos w=1.525u l=1u ng=1 $ a quarter of xm5n
+xmcb vbcm vbcm vss vss sg13_lv_nmos w=2.2u l=1u ng=1 $ vbcm, the gate level xmcp needs at vcm, a little over half of xmcp
 
 * CMFB sense capacitors
 xcsp cms outp cap_cmim w=11.5u l=11.5u $ 0.2 pF, twice the refresh caps
