@@ -9,10 +9,10 @@
 * to 0.27 V at fast_hot, and the cascodes left saturation with an output at 0.35 V.
 xpdiode ib ib vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ 2 units, 5 uA reference
 xpbn vbnc ib vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ 1 unit, 2.5 uA
-xrnc vbnc vbn vss rppd w=0.5u l=120u $ 62 kohm, cascode gate 0.155 V above the sinks
+xrnc vbnc vbn vss rppd w=0.5u l=100u $ 52 kohm, cascode gate 0.13 V above the sinks
 xndiode vbn vbn vss vss sg13_lv_nmos w=5u l=4u ng=2 $ NMOS unit, replica of the sinks
 xnbpc vbpc vbn vss vss sg13_lv_nmos w=5u l=4u ng=2 $ NMOS unit, 2.5 uA
-xpbpc vbpc vbpc vdd vdd sg13_lv_pmos w=2.5u l=3u $ weak diode, top source Vsd 0.12 to 0.19 V
+xpbpc vbpc vbpc vdd vdd sg13_lv_pmos w=10u l=3u ng=2 $ sets the top source Vsd near 0.13 V at the 0.85 V output
 xpbcm vcmref ib vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ 1 unit, 2.5 uA
 xncmref vcmref vcmref vss vss sg13_lv_nmos w=2.5u l=2u $ half of a CMFB sink, same density
 
@@ -21,21 +21,21 @@ xptail tail ib vdd vdd sg13_lv_pmos w=60u l=1u ng=6 $ 6 units, 15 uA
 xpinp foldn inp tail tail sg13_lv_pmos w=32u l=0.8u ng=4 $ weak inversion for gm, long for ro
 xpinn foldp inn tail tail sg13_lv_pmos w=32u l=0.8u ng=4 $ matches xpinp
 
-* fold sinks, three units fixed and two under the CMFB
+* fold sinks, three units fixed and one under the CMFB
 xnsinkp foldp vbn vss vss sg13_lv_nmos w=15u l=4u ng=6 $ 3 units, 7.5 uA, long for ro, wide for a low Vdsat
 xnsinkn foldn vbn vss vss sg13_lv_nmos w=15u l=4u ng=6 $ matches xnsinkp
-xncmp foldp ctrl vss vss sg13_lv_nmos w=5u l=2u ng=2 $ 5 uA at the sink density
-xncmn foldn ctrl vss vss sg13_lv_nmos w=5u l=2u ng=2 $ matches xncmp
+xncmp foldp ctrl vss vss sg13_lv_nmos w=2.5u l=2u $ 2.5 uA with ctrl at vcmref, so the output branch balances at vcm
+xncmn foldn ctrl vss vss sg13_lv_nmos w=2.5u l=2u $ matches xncmp
 
 * cascodes
-xncasp outp vbnc foldp vss sg13_lv_nmos w=12u l=2u ng=3 $ 5 uA, wide to stay saturated at a 0.35 V output
+xncasp outp vbnc foldp vss sg13_lv_nmos w=12u l=2u ng=3 $ 2.5 uA, wide to stay saturated at a 0.35 V output
 xncasn outn vbnc foldn vss sg13_lv_nmos w=12u l=2u ng=3 $ matches xncasp
-xpcasp outp vbpc srcp vdd sg13_lv_pmos w=24u l=0.4u $ wide, keeps Vsd at the 0.85 V output
-xpcasn outn vbpc srcn vdd sg13_lv_pmos w=24u l=0.4u $ matches xpcasp
+xpcasp outp vbpc srcp vdd sg13_lv_pmos w=24u l=0.4u ng=6 $ 4 um fingers, wide for a low Vsat at the 0.85 V output
+xpcasn outn vbpc srcn vdd sg13_lv_pmos w=24u l=0.4u ng=6 $ matches xpcasp
 
 * top sources
-xptopp srcp ib vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ 2 units, 5 uA
-xptopn srcn ib vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ matches xptopp
+xptopp srcp ib vdd vdd sg13_lv_pmos w=10u l=1u $ 1 unit, 2.5 uA, low in current for Vsat and ro at the top of the swing
+xptopn srcn ib vdd vdd sg13_lv_pmos w=10u l=1u $ matches xptopp
 .ends ota2_core
 
 * Switched-capacitor CMFB. The C2 pair is refreshed in p2 and shares with C1 in p1, so the
