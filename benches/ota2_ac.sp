@@ -79,6 +79,18 @@ cwon outn 0 20f
 * a latch left half way at the operating point draws crowbar current, so start it in one state
 .nodeset v(xcomp.set)=0 v(xcomp.latchb)=1
 
+* Starting guesses for the operating point, the converged values at slow_cold with the nodes that
+* follow the supply written against vdd. Without them gmin and source stepping fail at slow_cold and
+* ngspice falls back on a transient operating point. The nodes between rppd segments take no
+* .nodeset under KLU.
+.nodeset v(xbias.a)=0.57 v(xbias.c0)=0.17 v(xbias.c1)=0.18 v(xbias.c2)=0.18 v(xbias.da)=0.34 v(xbias.g)=0.61
+.nodeset v(xbias.nb)=0.43 v(xbias.pd)={vdd-0.63} v(xbias.st)={vdd-0.02} v(xbias.tail)={vdd-0.3} v(xbias.x)=0.29
+.nodeset v(vcm)=0.6 v(ib)={vdd-0.46}
+.nodeset v(xdut.xcore.vbn)=0.35 v(xdut.xcore.vbnc)=0.48 v(xdut.xcore.vbpc)={vdd-0.52} v(xdut.vcmref)=0.37
+.nodeset v(xdut.xcore.tail)={vdd-0.33} v(xdut.xcore.foldp)=0.18 v(xdut.xcore.foldn)=0.18
+.nodeset v(xdut.xcore.srcp)={vdd-0.1} v(xdut.xcore.srcn)={vdd-0.1} v(outp)=0.6 v(outn)=0.6 v(xdut.ctrl)=0.38
+.nodeset v(xdut.xcmfb.topp)=0.6 v(xdut.xcmfb.topn)=0.6 v(xdut.xcmfb.botp)=0.37 v(xdut.xcmfb.botn)=0.37
+
 .control
 set num_threads=1
 let dc_gain_db = 0
@@ -113,8 +125,10 @@ meas ac gbw when gmag=1 fall=1
 let gbw_mhz = gbw/1e6
 
 * Worst incremental gain while each output swings 0.25 V either side of vcm. The sweep
-* must reach both ends, or no figure is printed.
-dc vinp -12m 12m 10u
+* must reach both ends, or no figure is printed. +-4 mV reaches them down to a gain of about
+* 42 dB, and a wider sweep drove the outputs into the rails, where ngspice fell back on
+* transient operating points at ss_passive_fast.
+dc vinp -4m 4m 10u
 let vod = v(outp) - v(outn)
 let slope = deriv(vod)/deriv(v(inp) - v(inn))
 let vod_top = vecmax(vod)

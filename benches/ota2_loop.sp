@@ -76,6 +76,19 @@ cwon outn 0 20f
 * a latch left half way at the operating point draws crowbar current, so start it in one state
 .nodeset v(xcomp.set)=0 v(xcomp.latchb)=1 v(xtcomp.set)=0 v(xtcomp.latchb)=1
 
+* Starting guesses for the operating point, as in the ac bench: the converged values at slow_cold,
+* the nodes that follow the supply written against vdd, none between rppd segments (KLU).
+.nodeset v(xbias.a)=0.57 v(xbias.c0)=0.17 v(xbias.c1)=0.18 v(xbias.c2)=0.18 v(xbias.da)=0.34 v(xbias.g)=0.61
+.nodeset v(xbias.nb)=0.43 v(xbias.pd)={vdd-0.63} v(xbias.st)={vdd-0.02} v(xbias.tail)={vdd-0.3} v(xbias.x)=0.29
+.nodeset v(vcm)=0.6 v(ib)={vdd-0.46} v(tib)={vdd-0.46}
+.nodeset v(xcore.vbn)=0.35 v(xcore.vbnc)=0.48 v(xcore.vbpc)={vdd-0.52} v(vcmref)=0.37 v(xcore.tail)={vdd-0.33}
+.nodeset v(xcore.foldp)=0.18 v(xcore.foldn)=0.18 v(xcore.srcp)={vdd-0.1} v(xcore.srcn)={vdd-0.1}
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xcmfb.topp)=0.6 v(xcmfb.topn)=0.6 v(xcmfb.botp)=0.37 v(xcmfb.botn)=0.37
+.nodeset v(xstep.xcore.vbn)=0.35 v(xstep.xcore.vbnc)=0.48 v(xstep.xcore.vbpc)={vdd-0.52} v(xstep.vcmref)=0.37
+.nodeset v(xstep.xcore.tail)={vdd-0.33} v(xstep.xcore.foldp)=0.18 v(xstep.xcore.foldn)=0.18
+.nodeset v(xstep.xcore.srcp)={vdd-0.1} v(xstep.xcore.srcn)={vdd-0.1} v(toutp)=0.6 v(toutn)=0.6
+.nodeset v(xstep.xcmfb.topp)=0.6 v(xstep.xcmfb.topn)=0.6 v(xstep.xcmfb.botp)=0.37 v(xstep.xcmfb.botn)=0.37
+
 * Charge-transfer step on the whole cell. The clocks run at 5 MHz, and at the rise of p2
 * at 300 ns the far plates of Cs2 and Cdac2 step so that the outputs move 0.2 V each side.
 * The choke on ctrl only sets its dc before the clocks start.
