@@ -460,3 +460,34 @@ Two layout builds at once stopped with FileNotFoundError (first integrator's fau
    take each other's file away. This was the cause of the earlier red CI that was not found. Every run of the
    drawing and picture scripts now gets its own TMPDIR from mktemp (layout/layout.mk). Four builds of ota1
    started together all ended with exit 0.
+
+Crossings and dc inputs
+-----------------------
+
+Gain of 48.8 dB at the top of the y2 swing (ota2_ac, ff_hot_low)
+   At ff, 1.08 V and 70 C an output at 0.85 V leaves 0.23 V for the top source and the PMOS cascode. The top
+   source took 0.164 V of it and the cascode was left with 67 mV against a saturation voltage of 135 mV, so its
+   gds (32 uS) came within a factor of three of its gm, and the gain fell from 55.5 dB at the centre to 48.8 dB at
+   both ends of the swing. A wider cascode or a higher cascode gate alone gave at most 50.8 dB, because the top
+   source then left saturation instead. The output branch now carries one unit (2.5 uA) in place of two, which
+   lowers both saturation voltages and raises both output resistances. The CMFB sinks are halved with it, so the
+   fold nodes balance with ctrl at vcmref and the output common mode stays at vcm. A first trial that kept 5 uA
+   sinks made the dc sweep fall back on transient operating points at every step at slow_cold, since the servo
+   had to pull ctrl well below vcmref. The cascode is drawn in 4 um fingers (the 24 um single finger was the
+   wide-finger trap of the kit) with a stronger bias diode (10/3 um), and the NMOS cascode gate sits 0.13 V above
+   the sinks (52 kohm) because the lower current lowered its gate voltage and raised the fold nodes. The swing
+   gain is now 54.7 dB at ff_hot_low and 58.7, 58.5 and 57.1 dB at tt, slow_cold and fast_hot. The margin fell
+   from 65.9, 67.3 and 64.8 to 62.7, 64.1 and 61.5 degrees, the step settles in 46, 57 and 39 ns against 34 ns,
+   and the OTA draws 33.8 uA at tt against 38.7 uA (hand runs of signoff sim, schematic).
+
+Operating points from the transient fallback (ota2_ac, ota2_loop, slow_cold and ss_passive_fast)
+   With KLU, gmin and source stepping failed on both benches at slow_cold, and ngspice took a transient operating
+   point, which signoff reports as possibly unsettled. With the mended OTA the old benches fell back 26 times in the
+   loop bench at slow_cold, where no crossing was then found, and 4 times at ss_passive_fast, where the margin
+   read 62.0 degrees against 62.8 from a converged point. Both benches now give .nodeset guesses for the bias cell
+   and the OTA, the converged slow_cold values with the supply-following nodes written against vdd. Under KLU a
+   node between two rppd segments takes no .nodeset, so those are left out. The gain sweep of ota2_ac drove the
+   outputs into the rails beyond about 1 mV and fell back at 14 steps at ss_passive_fast, so it now spans +-4 mV,
+   enough for a gain down to about 42 dB. No run of either bench at the six corners falls back now. The first
+   point of the gain sweep (outputs at a rail) and one bisection step of the loop bench still need source
+   stepping. Every figure is the same to 0.01 % at the corners where the old benches' ac runs had converged.
