@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM  := build/cosim/offset_cal_cosim
 RTL    := rtl/offset_cal.sv rtl/offset_cal_cosim.sv
 
-.PHONY: all cosim unit signoff test conversion conversion-transistor reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 crossings install clean
+.PHONY: all cosim unit signoff test conversion conversion-transistor reviews records solver-check xtrtol-check tone-record tone-period tone-ref20 dc-record crossings install clean
 
 all: cosim gds merged
 
@@ -110,6 +110,29 @@ tone-record: tone-period tone-ref20
 
 tone-period tone-ref20: cosim gds merged
 	signoff sim reviews/records.toml $(subst -,_,$@) --corner tt --out build/records/$@-tt
+
+# dc inputs from -0.9 to +0.9 of full scale (0.6 V) at tt, 256 cycles each on the agreement bench's circuit,
+# each about 20 minutes of one core (make -j2 dc-record runs two at a time). A level is run again only when its
+# deck, configuration or circuit changed. Each density is printed beside its ideal value 0.5 + 0.4 share (input
+# gain 0.8), and a level whose run stopped prints its log's last lines.
+DC_SHARES := -0.9 -0.45 0 0.45 0.9
+DC_RUNS   := $(DC_SHARES:%=build/records/dc%/finished)
+
+$(DC_RUNS): build/records/dc%/finished: reviews/dc_record.sp reviews/dc_record.toml benches/tone_circuit.inc \
+		$(wildcard cells/*.sp netlists/*.sp) | gds merged
+	mkdir -p build/records
+	-signoff sim reviews/dc_record.toml dc_record --corner tt --at vdc=$$(awk "BEGIN { print 0.6 * $* }") \
+		--out build/records/dc$* > build/records/dc$*.log 2>&1
+	touch $@
+
+dc-record: $(DC_RUNS)
+	status=0; for share in $(DC_SHARES); do \
+		ideal=$$(awk "BEGIN { printf \"%.2f\", 0.5 + 0.4 * $$share }"); \
+		echo "dc_record at $$share of full scale, ideal density $$ideal"; \
+		$(PYTHON) scripts/dsm_measure.py density --folder build/records/dc$$share/spec/dc_record/tt_vdc_* \
+			--trace dc_trace --threshold 0.6 --skip 4 --cycles 256 --ideal $$ideal \
+			|| { tail -n 2 build/records/dc$$share.log; status=1; }; \
+	done; exit $$status
 
 records: solver-check xtrtol-check tone-record
 

@@ -12,6 +12,11 @@ vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
 cdn vrefn 0 1n
 
+* The clock buffer's own output capacitance at the clock pin, with the pin's 50 fF wire estimate a 125 ps
+* pole behind its 500 ohm: with the wire alone, the deck stopped at +0.9 of full scale (tt) 0.6 ns into a
+* rising clock edge, with the step cut to 2.5e-21 s (timestep too small at clk)
+cck clk 0 200f
+
 .options chgtol=5e-14
 * Sparse 1.3 in place of KLU, as in the top bench: on KLU this deck stopped with a timestep too
 * small at a clock edge (tt, 16.5 us)
