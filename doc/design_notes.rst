@@ -491,3 +491,13 @@ Operating points from the transient fallback (ota2_ac, ota2_loop, slow_cold and 
    enough for a gain down to about 42 dB. No run of either bench at the six corners falls back now. The first
    point of the gain sweep (outputs at a rail) and one bisection step of the loop bench still need source
    stepping. Every figure is the same to 0.01 % at the corners where the old benches' ac runs had converged.
+
+Timestep too small 0.6 ns into a rising clock edge at +0.9 of full scale (dc record, tt)
+   The agreement bench's circuit with only its dc changed ran through at -0.9 of full scale with the earlier
+   second OTA, and with the mended OTA stopped at +0.9 at 47.5 us, 0.6 ns into a rising clock edge with the step
+   cut to 2.5e-21 s (trouble with node clk), the stop recorded above for the top bench. The clock pin held only
+   its 50 fF wire estimate behind the clock buffer's 500 ohm. With 200 fF more at the pin, the output
+   capacitance of that buffer, the same case ran through, and so did it with chgtol at its default in place of
+   5e-14, in about 40 % more time. The agreement bench and the dc record now carry the 200 fF, and with it all five
+   levels of the record ran through. That is one run at each level, and the cause inside the simulator is still
+   not found.
