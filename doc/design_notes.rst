@@ -571,7 +571,7 @@ Class AB headroom at the ends of the swing (ota1_headroom)
    at a 0.37 V output, so the output stage has to be rebuilt (without the cascode, or with a pull-down at a
    lower overdrive), and that was not tried.
 
-The first OTA's two crossing misses stay (crossings configuration under reviews)
+The first OTA's two crossing misses stay (crossings configuration)
    With the common-mode fix the first OTA's UGBW at ff_passive_slow is 28.1 MHz against 30 (28.3 before) and
    the loop margin at ss_passive_fast is 40.1 degrees against 45 (40.9 before), both extracted. They are the
    two ends of the first stage's gm over Cc. At ff_passive_slow the rppd current is low, gm per current falls
@@ -580,3 +580,44 @@ The first OTA's two crossing misses stay (crossings configuration under reviews)
    tail for the first corner takes margin from the second, and the settling at slow_cold (76.0 ns against
    80 ns) leaves no room for a larger Rz. Mending both needs a first-stage bias whose gm tracks 1/Cc over
    temperature, or a faster class AB stage, and neither was tried.
+
+Crossings and dc inputs
+-----------------------
+
+Gain of 48.8 dB at the top of the y2 swing (ota2_ac, ff_hot_low)
+   At ff, 1.08 V and 70 C an output at 0.85 V leaves 0.23 V for the top source and the PMOS cascode. The top
+   source took 0.164 V of it and the cascode was left with 67 mV against a saturation voltage of 135 mV, so its
+   gds (32 uS) came within a factor of three of its gm, and the gain fell from 55.5 dB at the centre to 48.8 dB at
+   both ends of the swing. A wider cascode or a higher cascode gate alone gave at most 50.8 dB, because the top
+   source then left saturation instead. The output branch now carries one unit (2.5 uA) in place of two, which
+   lowers both saturation voltages and raises both output resistances. The CMFB sinks are halved with it, so the
+   fold nodes balance with ctrl at vcmref and the output common mode stays at vcm. A first trial that kept 5 uA
+   sinks made the dc sweep fall back on transient operating points at every step at slow_cold, since the servo
+   had to pull ctrl well below vcmref. The cascode is drawn in 4 um fingers (the 24 um single finger was the
+   wide-finger trap of the kit) with a stronger bias diode (10/3 um), and the NMOS cascode gate sits 0.13 V above
+   the sinks (52 kohm) because the lower current lowered its gate voltage and raised the fold nodes. The swing
+   gain is now 54.7 dB at ff_hot_low and 58.7, 58.5 and 57.1 dB at tt, slow_cold and fast_hot. The margin fell
+   from 65.9, 67.3 and 64.8 to 62.7, 64.1 and 61.5 degrees, the step settles in 46, 57 and 39 ns against 34 ns,
+   and the OTA draws 33.8 uA at tt against 38.7 uA (hand runs of signoff sim, schematic).
+
+Operating points from the transient fallback (ota2_ac, ota2_loop, slow_cold and ss_passive_fast)
+   With KLU, gmin and source stepping failed on both benches at slow_cold, and ngspice took a transient operating
+   point, which signoff reports as possibly unsettled. With the mended OTA the old benches fell back 26 times in the
+   loop bench at slow_cold, where no crossing was then found, and 4 times at ss_passive_fast, where the margin
+   read 62.0 degrees against 62.8 from a converged point. Both benches now give .nodeset guesses for the bias cell
+   and the OTA, the converged slow_cold values with the supply-following nodes written against vdd. Under KLU a
+   node between two rppd segments takes no .nodeset, so those are left out. The gain sweep of ota2_ac drove the
+   outputs into the rails beyond about 1 mV and fell back at 14 steps at ss_passive_fast, so it now spans +-4 mV,
+   enough for a gain down to about 42 dB. No run of either bench at the six corners falls back now. The first
+   point of the gain sweep (outputs at a rail) and one bisection step of the loop bench still need source
+   stepping. Every figure is the same to 0.01 % at the corners where the old benches' ac runs had converged.
+
+Timestep too small 0.6 ns into a rising clock edge at +0.9 of full scale (dc record, tt)
+   The agreement bench's circuit with only its dc changed ran through at -0.9 of full scale with the earlier
+   second OTA, and with the mended OTA stopped at +0.9 at 47.5 us, 0.6 ns into a rising clock edge with the step
+   cut to 2.5e-21 s (trouble with node clk), the stop recorded above for the top bench. The clock pin held only
+   its 50 fF wire estimate behind the clock buffer's 500 ohm. With 200 fF more at the pin, the output
+   capacitance of that buffer, the same case ran through, and so did it with chgtol at its default in place of
+   5e-14, in about 40 % more time. The agreement bench and the dc record now carry the 200 fF, and with it all five
+   levels of the record ran through. That is one run at each level, and the cause inside the simulator is still
+   not found.
