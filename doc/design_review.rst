@@ -219,3 +219,115 @@ time), and the changed plan was read once more against the specification. The ro
      - Risks linearity at slow_cold
      - The input switches were doubled, and a bench measures what is left when p1 opens.
      - Row int1_plate_settling (int1_plate bench)
+
+Third review
+------------
+
+The signed-off design was read once more as it had landed (findings 23 to 35 of the design review's third round),
+and its repairs were made under this project's review-repair issue. Where a repair did not meet its row, the row
+stands in signoff/pending with its figure and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The sampled OTA noise was referred to the input with (Cin1 + Cdac1 + Cg + Cp)/Cin1, about 1.9 times too
+       much; only the capacitors reset in every p1 carry the sampled error into Ci1.
+     - The sampled row looked out of reach and three attempts sized for the wrong figure
+     - ota1_noise refers the sampled term with (Cin1 + Cdac1 + Cg)/Cin1 and keeps Cp in the feedback factor
+       that sets the noise bandwidth; a fourth sizing attempt on the in-band row, a longer pair for flicker,
+       is recorded beside the other three (reviews/ota1_noise).
+     - Rows ota1_noise_sampled (met at the three corners) and ota1_noise_inband (in signoff/pending with its
+       best figure) of the first OTA's schematic configuration; the sndr row on the model
+   * - 24
+     - The SNDR row rested on one noise seed, whose spread is about 0.26 dB at fast_hot.
+     - A harmless edit could flip the row
+     - The sndr bench pools signal and noise power over 8 seeds and prints the pooled SNDR (the row's figure)
+       and the lowest seed's.
+     - Row sndr at every corner (sndr bench, model)
+   * - 25
+     - The SNDR unit test could not see an error below about 0.9 dB, and the band-edge and tone-bin arithmetic
+       had no test.
+     - A band edge 10 % off would pass
+     - The expected value comes from the same noise vector within 0.02 dB, and the band bin, the tone's bins,
+       the harmonics and the pooling have their own tests.
+     - tests/test_model_bench.py
+   * - 26
+     - The OTA benches held the output common mode with a loop gain of 4 where the circuit's SC CMFB has 1, so
+       gain, distortion and headroom were read about 21 mV from where the circuit works.
+     - Risks the headroom row and the gain at swing
+     - The benches' common-mode loops have the circuit's gain; a replica CMFB reference in the first OTA; an
+       own row on y1's settled common mode within 10 mV of vcm at every corner; ota1_headroom reads the class
+       AB stage at the two ends of the -2 dBFS swing. The y1 common-mode row and the headroom row at the swing
+       ends are not met and stand in signoff/pending (rebuilding the output stage and a reference that follows
+       the clocked common mode were not tried).
+     - Row ota1_ab_headroom (ota1_headroom bench, schematic); row y1_cm_offset (wake bench, wake-up
+       configuration, extracted first integrator)
+   * - 27
+     - The offset after calibration was computed by superposition of the bit steps and never simulated at the
+       chosen code.
+     - A trim whose steps do not add up would pass
+     - The cal bench prints how far the sum of the five measured steps misses the measured code-31 offset, and
+       simulates the sample's first integrator once more at the chosen code; that simulated residual is what
+       offset_after_mv prints.
+     - Row offset_after_cal (cal bench, 20 mismatch samples at each corner)
+   * - 28
+     - The agreement bench counted one cycle early on the transistor side.
+     - One count of 256
+     - Both sides count from the first clock period on.
+     - Row model_agreement (agree bench)
+   * - 29
+     - Common centroid was claimed and not checked: an A A B B pair or a copied row of the capacitor array
+       passed every check, and an odd finger count drew A B silently.
+     - The specification's common-centroid requirement rested on nothing that ran
+     - The drawing script refuses an odd finger count where it splits a device in two and writes its placement
+       beside the GDS; a unit test computes each matched group's centroid from that placement and fails on any
+       offset. The test found the capacitor array's rows on unequal pitches (design notes), which were mended.
+     - tests/test_layout_centroid.py, with an A A B B patch applied to a copy that it must catch
+   * - 30
+     - The logic benches tested the parameters that they passed, not the shipped ones, and a 64-cycle wake
+       passed.
+     - The wake-up rows relied on a wait that no test held
+     - A case with the shipped parameters (WINDOW 8192, SETTLE 16, WAKE 128) and a check of the cycle at which
+       each trial code is applied.
+     - Row logic_bench (logic bench)
+   * - 31
+     - Reset was released asynchronously, and comp_bit's input delay was not the circuit's.
+     - A rare wrong calibration
+     - A two-flop reset synchroniser (asynchronous assertion, synchronous release); the reset test releases next
+       to a clock edge with start high; comp_bit's input delay is 100 ns; the flow times recovery and removal.
+     - Rows logic_reset, flow_recovery_slack and flow_removal_slack
+   * - 32
+     - CI failed at random in the first integrator's configuration: two layout builds took each other's
+       temporary PCell module away.
+     - A correct submission could fail to land
+     - Every run of a layout or picture script gets its own TMPDIR (layout/layout.mk).
+     - CI; the first integrator's configuration run twice on clean clones (design notes)
+   * - 33
+     - The crossings' three misses were listed, not mended.
+     - Bandwidth, stability and gain held only at the three sign-off corners
+     - The second OTA's output branch was rebuilt for the top of the swing on the low supply, and its swing gain
+       is met at ff_hot_low. The first OTA's UGBW with slow passives and its margin with fast passives are the two
+       ends of gm over Cc; a smaller Cc or a larger tail mends one by breaking the other, and a bias whose gm
+       tracks 1/Cc was not tried. Each row is kept at its crossing.
+     - Rows crossing_ota1_ugbw, crossing_ota1_phase_margin (both in signoff/pending) and crossing_ota2_swing_gain
+       of the crossings configuration
+   * - 34
+     - The first integrator's layout script is a netlist-driven placer and router.
+     - Layout quality and the plan's layout rule
+     - Not repaired here; the redrawing by explicit placement and wiring is the layout issue that follows the
+       contact range.
+     - Nothing yet
+   * - 35
+     - The extraction might miss the MIM bottom plate's area capacitance.
+     - Small, on every capacitor
+     - One 20 um unit was drawn and extracted (make mim-check): 5.541 fF from the bottom plate, which is the
+       whole plate's area and perimeter in Magic's rules, against 2.687 fF for the rim alone. The extraction
+       counts it, so no pending row and no added estimate.
+     - ``make mim-check``, recorded in the design notes
