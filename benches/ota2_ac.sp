@@ -103,6 +103,8 @@ let outcm_mv = 0
 let vod_top = 0
 let vod_bottom = 0
 let gain_swing = 0
+let gain_up = 0
+let gain_down = 0
 let dc_gain_db_swing = 0
 
 op
@@ -127,15 +129,25 @@ let gbw_mhz = gbw/1e6
 * Worst incremental gain while each output swings 0.25 V either side of vcm. The sweep
 * must reach both ends, or no figure is printed. +-4 mV reaches them down to a gain of about
 * 42 dB, and a wider sweep drove the outputs into the rails, where ngspice fell back on
-* transient operating points at ss_passive_fast.
-dc vinp -4m 4m 10u
+* transient operating points at ss_passive_fast. Each half starts at 0 V, the operating point
+* that the ac run found, and steps outwards: a sweep from -4 mV solved its first point from
+* the nodesets with the output already at a rail and failed on a mismatch sample's offset.
+dc vinp 0 4m 10u
 let vod = v(outp) - v(outn)
 let slope = deriv(vod)/deriv(v(inp) - v(inn))
 let vod_top = vecmax(vod)
+let inside = abs(vod) le 0.5
+let gain_up = vecmin(slope*inside + 1e9*(1 - inside))
+dc vinp 0 -4m -10u
+let vod = v(outp) - v(outn)
+let slope = deriv(vod)/deriv(v(inp) - v(inn))
 let vod_bottom = vecmin(vod)
 let inside = abs(vod) le 0.5
-let slope_inside = slope*inside + 1e9*(1 - inside)
-let gain_swing = vecmin(slope_inside)
+let gain_down = vecmin(slope*inside + 1e9*(1 - inside))
+let gain_swing = gain_up
+if gain_down lt gain_up
+  let gain_swing = gain_down
+end
 let dc_gain_db_swing = db(gain_swing)
 
 echo "ota2 supply current $&supply_ua uA, input capacitance $&cin_ff fF, output cm $&outcm_mv mV from vcm"

@@ -621,3 +621,15 @@ Timestep too small 0.6 ns into a rising clock edge at +0.9 of full scale (dc rec
    5e-14, in about 40 % more time. The agreement bench and the dc record now carry the 200 fF, and with it all five
    levels of the record ran through. That is one run at each level, and the cause inside the simulator is still
    not found.
+
+Second OTA's swing sweep stopped on a mismatch sample (ota2_ac inside the cal bench, tt sample 7)
+   Once ota2_ac no longer fell back on transient operating points, its swing sweep from -4 to +4 mV solved its
+   first point from the nodesets with the output already at a rail, and at tt the mismatch sample 7 of the cal
+   bench stopped there ("Timestep too small; vinp = -0.004", make datasheet-plots at 19:20), so its model had no
+   second OTA gain and the offset rows would have had no value in CI. Each half of the sweep now starts at 0 V, the
+   operating point that the ac run had found, and steps outwards. ota2_ac then ran at every one of 20 mismatch
+   samples at each corner (swing gain 58.53 to 58.80 dB at tt, 58.21 to 58.61 at slow_cold, 56.59 to 57.18 at
+   fast_hot, hand runs of signoff sim with --samples 20), and gave the same figures without mismatch (58.66 dB
+   at tt, 54.74 dB at ff_hot_low). Without mismatch correction the centre gain of a sample whose offset drives
+   the open-loop output off centre reads as low as 33.7 dB; the model takes only the swing gain, so this figure
+   is not used.

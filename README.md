@@ -220,18 +220,26 @@ They are listed in `signoff/pending`; every figure of that run is in doc/crossin
 | p2 | the transfer phase, which clocks the calibration logic |
 
 The calibration logic (`rtl/offset_cal.sv`) has the inputs clk, rst_n, start and comp_bit (SystemVerilog reserves
-`bit`) and the outputs done, short and trim[4:0], which is 5'b10000 after reset. A rising edge of start asserts
+`bit`) and the outputs done, short and trim[4:0], which is 5'b10000 after reset. rst_n is active low and may come
+from any clock domain: it clears every register at once, and a two-flop synchroniser inside releases the logic on
+the second rising edge of clk after rst_n rises. start is sampled on clk and is expected from the same clock domain
+(it is not synchronised). A rising edge of start asserts
 short, waits 128 cycles, and then runs five steps of 16 settling cycles and one window of ones counting each
 (WINDOW = 8192 in the product; the co-simulation uses an 8-cycle wait, 4 settling cycles and WINDOW = 32). A step keeps its trial bit when the count is below
 WINDOW/2 plus half a trim LSB in counts (4 at 8192), and a count exactly at the threshold clears it.
 
-The logic bench (tb/offset_cal_tb.sv) runs offset_cal around the model in 38 cases: offsets from -25 to +25 mV
+The logic bench (tb/offset_cal_tb.sv) runs offset_cal around the model in 41 cases: offsets from -25 to +25 mV
 across and beyond the trim's span, a second start during the wait and during a step, start held high, reset in
-the wait and in a step, and exact threshold ties from a bit source with a known count of ones in each window. Each
-case checks the end code and the residual. The reset test (tb/offset_cal_reset_tb.sv) fails on any unknown output
-after reset and through the first cycles. `scripts/flow.sh` takes the logic through OpenROAD-flow-scripts on
+the wait and in a step, exact threshold ties from a bit source with a known count of ones in each window, releases
+of reset next to a clock edge with start high, and one case with the shipped parameters (WINDOW 8192, SETTLE 16,
+WAKE 128). Each case checks the end code and the residual, and the cycle at which each trial code is applied:
+1 + WAKE + WINDOW after the start edge, then every SETTLE + WINDOW. The reset test (tb/offset_cal_reset_tb.sv) fails
+on any unknown output after reset and through the first cycles, including releases next to a clock edge with start
+high. `scripts/flow.sh` takes the logic through OpenROAD-flow-scripts on
 sg13g2_stdcell with the slow and fast Liberty corners and a 5 % derate (flow/); the KLayout deck's density and
-coverage rules are left out of its violation count, because a 155 um block cannot meet a die's fill density alone.
+coverage rules are left out of its violation count, because a 155 um block cannot meet a die's fill density alone. The
+constraints (flow/) give comp_bit the circuit's input delay of 100 ns after the rise of p2, and the flow times the
+synchroniser's recovery and removal (rst_n itself is a false path).
 
 ## Set-up
 
@@ -256,6 +264,8 @@ Longer records are make targets outside CI, with their configurations in `review
 | `make datasheet-plots` | the datasheet's pictures in doc/, from runs in build/datasheet |
 | `make flow` | the OpenROAD flow of the calibration logic alone, in build/flow |
 | `make crossings` | each block's shortest bench at the three crossings (doc/crossings.rst) |
+| `make -j2 dc-record` | whole-modulator dc inputs at -0.9, -0.45, 0, +0.45 and +0.9 of full scale at tt, 256 cycles each, each density against its ideal value |
+| `make mim-check` | one 20 um cap_cmim unit drawn and extracted, to read whether the extraction counts the bottom plate's area capacitance |
 | `make tone-record` | the full-period tone at tt, with 10 ohm and with 20 ohm and 1 nF references (`make -j2` runs both) |
 | `make solver-check`, `make xtrtol-check` | the solver settings of the long benches against the defaults, bits and y1 compared |
 | `make reviews` | the comparator and DAC benches, which carry no row, at the three corners |
@@ -272,11 +282,11 @@ Longer records are make targets outside CI, with their configurations in `review
 | `rtl/` | Calibration logic (`offset_cal.sv`), its co-simulation shell and the real-number model of the loop (`modulator_model.sv`) |
 | `tb/` | Icarus benches: the model's conversion and calibration, the logic's self-checking bench and its reset test |
 | `flow/` | OpenROAD-flow-scripts configuration and constraints of the calibration logic |
-| `scripts/` | The model's command benches (`model_bench.py`), the logic bench and the flow's report reader, bitstream measurement (density, sinc3, sine fit, whole-period spectrum, solver comparison), the plots, and the merge of parallel fingers in the extracted netlists |
+| `scripts/` | The model's command benches (`model_bench.py`), the logic bench and the flow's report reader, bitstream measurement (density, sinc3, sine fit, whole-period spectrum, solver comparison), the plots, the merge of parallel fingers in the extracted netlists, and the centroid arithmetic of matched groups from a drawing's placement (`centroid.py`) |
 | `signoff/` | Sign-off configurations, the locked limits and the list of open items |
 | `reviews/` | Configurations and decks of the records outside CI, and the records of the first OTA's noise attempts |
 | `doc/` | Datasheet, design review table, design notes, crossings and pictures |
-| `tests/` | Tests of the measurement code with their cases, and the planted faults |
+| `tests/` | Tests of the measurement code with their cases, the centroid test of the first integrator's drawing (with its A A B B patch), and the planted faults |
 
 ## Simulation time
 
