@@ -630,6 +630,6 @@ Second OTA's swing sweep stopped on a mismatch sample (ota2_ac inside the cal be
    operating point that the ac run had found, and steps outwards. ota2_ac then ran at every one of 20 mismatch
    samples at each corner (swing gain 58.53 to 58.80 dB at tt, 58.21 to 58.61 at slow_cold, 56.59 to 57.18 at
    fast_hot, hand runs of signoff sim with --samples 20), and gave the same figures without mismatch (58.66 dB
-   at tt, 54.74 dB at ff_hot_low). Without mismatch correction the centre gain of a sample whose offset drives
+   at tt, 54.74 dB at ff_hot_low). With mismatch, the centre gain of a sample whose offset drives
    the open-loop output off centre reads as low as 33.7 dB; the model takes only the swing gain, so this figure
    is not used.
