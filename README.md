@@ -200,6 +200,24 @@ The transient is noiseless, so these SNDR figures show quantization, settling an
 budget below adds the rest. Earlier attempts, on the OTA of attempt 2, stopped with a timestep too small (131 us at
 10 ohm, 3.5 us at 20 ohm, both with chgtol=1e-13) or ran out of time (180 minutes); the design notes say why.
 
+### DC inputs across full scale
+
+`make -j2 dc-record` (reviews/dc_record.toml) converts dc inputs at five levels across full scale on the agreement
+bench's whole-modulator circuit at tt (first integrator extracted, trim at 5'b10000), 256 cycles each after 4
+skipped, and prints each ones density beside its ideal value 0.5 + 0.4 x share. It ran on a clean clone of commit
+6f8406c, two levels at a time beside other runs, 18:34 to 19:27 on 2026-12-24, and every level ran through:
+
+| Share of full scale | Input (V, differential) | Ideal density | Density | Error |
+|---|---|---|---|---|
+| -0.9 | -0.54 | 0.14 | 0.140625 | 0.000625 |
+| -0.45 | -0.27 | 0.32 | 0.320312 | 0.000312 |
+| 0 | 0 | 0.50 | 0.500000 | 0 |
+| +0.45 | +0.27 | 0.68 | 0.683594 | 0.003594 |
+| +0.9 | +0.54 | 0.86 | 0.859375 | 0.000625 |
+
+Before the clock pin of that circuit carried 200 fF of source capacitance, the run at +0.9 stopped with a timestep
+too small on the clock's edge (design notes); 256 cycles resolve one count in 256, 0.0039.
+
 ### Crossings
 
 `make crossings` ran each block's shortest bench once at ff, 1.08 V, 70 C and with the passives at the opposite
