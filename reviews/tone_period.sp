@@ -12,6 +12,10 @@ vrn vrn 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn vrefn 10
 cdn vrefn 0 1n
 
+* The clock buffer's own output capacitance at the clock pin, as in the agreement and dc-record decks: without
+* it the 10 ohm record stopped at a rising clock edge, 768 cycles in (156.1 us, timestep too small at vinp)
+cck clk 0 200f
+
 * 64 start cycles, 297 to fill the sinc3 and one period of 1024 filtered samples
 * chgtol stays at its default: with 1e-13 the whole-modulator benches stopped with a
 * timestep too small a few nanoseconds after clock edges
