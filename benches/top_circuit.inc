@@ -19,6 +19,10 @@ cdn vrefn 0 1n
 * edge (timestep too small); 500 ohm puts it at 25 ps, well inside the 1 ns edge
 vck ck 0 pulse(0 {vdd} {t_clock} 1n 1n 99n 200n)
 rck ck clk 500
+* The clock buffer's own output capacitance at the clock pin, as in the agreement deck: without it this deck
+* stopped at fast_hot 2 ns after a falling clock edge, 22 cycles in (7.002 us, timestep too small, CI run of
+* commit d8de5a4), where the tt and slow_cold runs went through
+cck clk 0 200f
 
 * -6 dBFS dc: +0.3 V differential about 0.6 V, ideal density 0.70
 vip vip 0 pwl(0 0 {ramp} 0.75)
