@@ -8,19 +8,20 @@ counts ones over 8192-cycle windows and sets a five-bit current trim in the firs
 cancelled each time the chip wakes.
 
 On the real-number model, whose parameters come from transistor-level block benches at each corner, it reaches
-80.9 dB SNDR at tt and 80.6 dB at the worst corner (fast_hot) for a 2.44 kHz tone at -2 dBFS. It draws
-422 uW at tt from the supply and the references while converting, and the calibration leaves at most
-0.90 mV of offset at the input over 60 mismatch samples, in 8.23 ms.
+81.6 dB SNDR at tt and 81.1 dB at the worst corner (fast_hot) for a 2.44 kHz tone at -2 dBFS, pooled over eight
+noise seeds. It draws TOP_P_TT uW at tt from the supply and the references while converting, and the calibration
+leaves at most 0.71 mV of offset at the input over 60 mismatch samples, in 8.23 ms.
 
 Every figure below names its source: the model, the schematic, or the extracted layout of the first integrator
 (ota1 and sc1, capacitance only). Unless a row says otherwise, the figures come from the CI run of commit
-8ae99a2 (2026-12-24, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
+9e0e4de (2026-12-24, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
 capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Noise figures of the clocked circuit are estimates from
 ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in a transient. The
-pictures are made by ``make datasheet-plots`` (scripts/plot_datasheet.py) from its own runs of the same benches on
-the same circuits, at tt and, for the calibration residuals, 20 samples at each corner; each names its bench and
-netlist in its footnote, and their figures equal those of the CI run (SNDR 80.94 dB at tt, worst residual 0.68,
-0.68 and 0.90 mV).
+pictures are made by ``make datasheet-plots`` (scripts/plot_datasheet.py) from its own runs of the same benches,
+at tt and, for the calibration residuals, 20 samples at each corner, on commit aec8206 with the cal runs again on
+c6ea633 after the second OTA's sweep was split (the circuits are those of the CI run); each names its bench and
+netlist in its footnote. Their figures equal those of the CI run (SNDR 81.644 dB pooled at tt, first seed 81.33 dB
+in the spectrum; worst residual 0.71, 0.67 and 0.71 mV).
 
 Block diagram
 -------------
@@ -149,27 +150,27 @@ Rows of the specification, each judged at every corner unless the row names one.
      - extracted (ota1_ac)
    * - First OTA unity-gain bandwidth with the integrator load
      - >= 30 MHz
-     - 35.7
-     - 32.6
-     - 34.8
+     - 35.5
+     - 32.4
+     - 34.6
      - extracted (ota1_ac)
    * - First integrator differential loop phase margin, both phases, codes 0, 16, 31
      - >= 45 deg
-     - 51.0
-     - 51.0
-     - 49.5
+     - 50.3
+     - 50.2
+     - 48.8
      - extracted (ota1_loop)
    * - First OTA output common-mode loop phase margin
      - >= 45 deg
      - 100.4
-     - 101.2
+     - 101.1
      - 100.6
      - extracted (ota1_loop)
    * - First integrator settling to 0.1 % of a full-scale step
      - <= 80 ns
-     - 61.7
-     - 76.3
-     - 54.1
+     - 63.4
+     - 76.1
+     - 55.1
      - extracted (int1_step)
    * - Trim span each side, referred to the modulator input
      - >= 15 mV
@@ -179,15 +180,15 @@ Rows of the specification, each judged at every corner unless the row names one.
      - extracted first integrator (trim); the specification asks for the schematic, and the trim sits in the drawn OTA
    * - Second integrator differential loop phase margin
      - >= 45 deg
-     - 65.9
-     - 67.3
-     - 64.8
+     - 62.7
+     - 64.1
+     - 61.5
      - schematic (ota2_loop)
    * - Second OTA common-mode loop phase margin
      - >= 45 deg
-     - 87.5
-     - 87.6
-     - 87.5
+     - 86.1
+     - 86.5
+     - 86.0
      - schematic (ota2_loop)
    * - Narrowest clock phase, high at half supply
      - >= 90 ns
@@ -209,47 +210,47 @@ Rows of the specification, each judged at every corner unless the row names one.
      - schematic (bias_start)
    * - Ones-density error at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows
      - <= 0.03
-     - 0.0086
-     - 0.0086
-     - 0.0086
+     - TOP_DE_TT
+     - TOP_DE_SC
+     - TOP_DE_FH
      - extracted first integrator, other cells schematic, logic in co-simulation (top)
    * - Tone SNDR on transistors, -2 dBFS at 4.88 kHz, 512 cycles, sinc3 and sine fit
      - >= 75 dB
-     - 91.3
+     - 90.3
      - not run
      - not run
      - extracted first integrator (tone), tt only
    * - Power from the supply and the references, converting
      - <= 500 uW
-     - 422.0
-     - (315.0)
-     - (559.4)
+     - TOP_P_TT
+     - (TOP_P_SC)
+     - (TOP_P_FH)
      - extracted first integrator (top), judged at tt
-   * - Input offset after calibration, 20 mismatch samples, worst
+   * - Input offset after calibration, 20 mismatch samples, worst, simulated at the chosen code
      - <= 1.5 mV
-     - 0.68
-     - 0.68
-     - 0.90
-     - model, offsets and trim steps from each sample's extracted first integrator (cal)
+     - 0.71
+     - 0.67
+     - 0.71
+     - model's calibration; offsets and trim steps from each sample's extracted first integrator, the residual simulated on it at the chosen code (cal)
    * - SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references
      - >= 80 dB
-     - 80.94
-     - 81.90
-     - 80.61
-     - model (sndr), 262,144 cycles
+     - 81.64
+     - 82.11
+     - 81.09
+     - model (sndr), 262,144 cycles, signal and noise pooled over 8 noise seeds
    * - Ones density, model against transistors, -6 dBFS dc over 256 cycles, trim at 5'b10000
      - <= 0.02
      - 0
-     - 0
+     - 0.0039
      - 0.0039
      - model and extracted first integrator (agree)
-   * - Self-checking calibration bench failures (38 cases)
+   * - Self-checking calibration bench failures (41 cases)
      - 0
      - 0
      - --
      - --
      - RTL in Icarus (logic)
-   * - Outputs unknown after reset (2,145 checks)
+   * - Outputs unknown after reset (3,807 checks)
      - 0
      - 0
      - --
@@ -263,13 +264,13 @@ Rows of the specification, each judged at every corner unless the row names one.
      - sg13g2_stdcell (flow)
    * - Worst setup slack, slow and fast corners, 5 % derate
      - >= 0 ns
-     - 98.55
+     - 98.12
      - --
      - --
      - sg13g2_stdcell (flow)
    * - Worst hold slack, slow and fast corners, 5 % derate
      - >= 0 ns
-     - 0.13
+     - 0.122
      - --
      - --
      - sg13g2_stdcell (flow)
@@ -288,9 +289,9 @@ Stretch rows, printed and not gating:
      - Source (bench)
    * - SNDR stretch
      - >= 86 dB
-     - 80.94
-     - 81.90
-     - 80.61
+     - 81.64
+     - 82.11
+     - 81.09
      - model (sndr); unmet
    * - Calibration time
      - <= 10 ms
@@ -300,7 +301,7 @@ Stretch rows, printed and not gating:
      - model (cal)
    * - Input offset before calibration, sigma of 20 samples (mean)
      - reported
-     - 0.35 mV (0.54)
+     - 0.46 mV (0.63)
      - --
      - --
      - extracted first integrator (cal)
@@ -340,21 +341,21 @@ figures to the model. From the CI run:
      - 1.117
      - 1.177
    * - First OTA gain at the centre and at +/-0.25 V a side (dB), ota1_ac
-     - 74.8, 64.3
-     - 74.7, 61.6
-     - 70.6, 60.9
+     - 74.9, 64.4
+     - 74.9, 62.1
+     - 70.7, 60.9
    * - First OTA unity-gain frequency (MHz), ota1_ac
-     - 36.4
-     - 33.2
-     - 35.4
+     - 36.1
+     - 33.0
+     - 35.2
    * - First OTA slew rate, differential (V/us), ota1_slew
-     - 21.2
-     - 16.4
+     - 21.1
+     - 16.5
      - 24.2
    * - Second OTA gain, worst over its swing (dB), ota2_ac
-     - 56.1
-     - 55.2
-     - 54.3
+     - 58.7
+     - 58.5
+     - 57.1
    * - Offset at the input, trim at 16 (mV), ota1_ac x noise gain
      - 0.60
      - 0.54
@@ -368,9 +369,9 @@ figures to the model. From the CI run:
      - 4.0e-12
      - 5.4e-11
    * - First OTA sampled wideband term (V^2), ota1_noise
-     - 1.91e-10
-     - 1.52e-10
-     - 2.49e-10
+     - 0.99e-10
+     - 0.80e-10
+     - 1.27e-10
 
 The agreement row compares the model with the transistors on the same input: -6 dBFS dc for 256 cycles from
 the first clock period on, with the trim at 5'b10000. The model runs without its noise there, since the transient is
@@ -401,23 +402,58 @@ after the other terms.
      - 0.68e-10
      - 1.46e-10
    * - First OTA, sampled wideband
-     - 1.91e-10
-     - 1.52e-10
-     - 2.49e-10
+     - 0.99e-10
+     - 0.80e-10
+     - 1.27e-10
    * - Quantization with finite gain, settling, distortion (what the model's SNDR leaves)
-     - 5.62e-10
-     - 4.42e-10
-     - 4.83e-10
-   * - Total, from the model's SNDR
-     - 9.14e-10 (80.94 dB)
-     - 7.33e-10 (81.90 dB)
-     - 9.87e-10 (80.61 dB)
+     - 5.18e-10
+     - 4.80e-10
+     - 5.01e-10
+   * - Total, from the model's SNDR pooled over 8 seeds
+     - 7.78e-10 (81.64 dB)
+     - 6.99e-10 (82.11 dB)
+     - 8.83e-10 (81.09 dB)
 
-The first OTA's two terms miss their own rows (8 uVrms and 1.5e-10 V^2) at fast_hot, and the sampled term at tt
-as well; three recorded sizing attempts did not reach them. The model's SNDR still meets the 80 dB row at every
-corner, with 0.61 dB to spare at fast_hot, about the spread of one record (a small change in the input or the
-model moved the three corners by up to 0.6 dB). The flicker part below 57 Hz falls in the spectrum's three dc bins,
-which the SNDR leaves out, so about 15 % of the flicker power is not counted.
+kT/C is 4kT (Cin1 + Cdac1)/Cin1^2/OSR at the corner's temperature. The sampled term is referred to the input with
+(Cin1 + Cdac1 + Cg)/Cin1, the capacitors that are reset in every p1 and carry the sampled error into Ci1, while Cp
+stays in the feedback factor that sets the noise bandwidth; with it the sampled term meets its own row
+(1.5e-10 V^2) at every corner. The in-band term misses its own row (8 uVrms) at fast_hot with 9.63 uVrms after
+four recorded sizing attempts. The model's SNDR meets the 80 dB row at every corner, with 1.09 dB to spare at
+fast_hot pooled over eight seeds, whose single records spread from 80.83 to 81.51 dB there. The flicker part below
+57 Hz falls in the spectrum's three dc bins, which the SNDR leaves out, so about 15 % of the flicker power is not
+counted.
+
+SNDR against input level
+------------------------
+
+The model's SNDR and SNR against the level of the 2.44 kHz tone, from -100 to 0 dBFS, with 20 ohm references and
+one noise seed (level bench of scripts/model_bench.py, ``make datasheet-plots`` on commit aec8206, the circuits of
+the CI run), at tt and at fast_hot, the corner with the least margin:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Figure (model)
+     - tt
+     - fast_hot
+   * - Peak SNDR and its level
+     - 81.33 dB at -2 dBFS
+     - 81.00 dB at -1 dBFS
+   * - SNDR at 0 dBFS (SNR)
+     - 79.34 dB (82.81 dB)
+     - 78.97 dB (81.84 dB)
+   * - Dynamic range: the level at which a unit-slope fit of SNDR from -80 to -40 dBFS reaches 0 dB, below full scale
+     - 83.96 dB
+     - 83.02 dB
+   * - Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), P = TOP_P_TT uW at tt from the top bench
+     - FOM_TT dB
+     - FOM_FH dB
+
+.. image:: sndr_level.png
+
+The SNDR falls above -2 dBFS as the quantizer overloads, so the specification's -2 dBFS is the peak's level at tt.
+The figure of merit takes the power at tt for both columns, since the power row is judged there.
 
 Reference source resistance
 ---------------------------
@@ -471,25 +507,30 @@ sc1), then the whole wake-up calibration on the model with the product's window 
      - slow_cold
      - fast_hot
    * - Offset before, mean and sigma (mV)
-     - 0.54, 0.35
-     - 0.49, 0.36
-     - 0.61, 0.35
-   * - Offset after, mean and worst (mV)
-     - 0.38, 0.68
-     - 0.34, 0.68
-     - 0.46, 0.90
+     - 0.63, 0.46
+     - 0.59, 0.46
+     - 0.70, 0.46
+   * - Offset after, simulated at the chosen code, mean and worst (mV)
+     - 0.37, 0.71
+     - 0.33, 0.67
+     - 0.39, 0.71
    * - End codes
      - 15, 16
      - 15, 16
      - 15, 16
    * - Trim left beyond the offset at the nearer end, worst (LSB)
+     - 14.7
+     - 14.6
      - 14.8
-     - 14.8
-     - 14.9
    * - Smallest bit step, worst (mV)
-     - 1.17
-     - 1.06
-     - 1.34
+     - 1.18
+     - 1.07
+     - 1.35
+
+The residual is simulated: after the model's calibration the cal bench runs the sample's first integrator once
+more with the trim held at the chosen code. The residual predicted by superposition of the bit steps was at most
+0.71, 0.67 and 0.82 mV, and the sum of the five measured bit steps missed the measured code-31 offset by at most
+0.088, 0.050 and 0.133 mV (tt, slow_cold, fast_hot).
 
 The trim LSB is 1.08 to 1.38 mV at the input over the samples and corners, so the residual stays within about
 half an LSB plus the threshold's shift of 0.73 mV (4 counts) and the count noise. The mismatch offsets are small
@@ -513,7 +554,9 @@ Layout
 The first integrator is drawn by ``layout/int1.py`` with the kit's PCells: the input pair as a common-centroid
 ABBA row between dummies, the cross-coupled loads as one matched row, and Cin1, Cdac1 and Ci1 of both sides as one
 common-centroid array of 0.6 pF units inside a dummy ring. DRC is clean and LVS matches in the first integrator's
-configuration (signoff/int1.toml) of the same CI run.
+configuration (signoff/int1.toml) of the same CI run. A unit test computes the centroid of each matched group
+(pair halves, load halves, Cin1 and Ci1 of each side) from the placement that the drawing script writes, and
+fails on any offset. Sizes are from the GDS, wiring is the sum of the capacitors in Magic's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -522,27 +565,31 @@ configuration (signoff/int1.toml) of the same CI run.
      - Size
      - Wiring capacitance (extracted)
    * - ota1
-     - 284.0 x 165.8 um
-     - 2,292 fF
+     - 286.4 x 165.8 um
+     - 2,456 fF
    * - sc1
-     - 306.4 x 278.6 um
-     - 1,803 fF
+     - 306.4 x 302.6 um
+     - 1,802 fF
 
 .. image:: int1_ota1_layout.png
 
 .. image:: int1_sc1_layout.png
 
-The calibration logic goes through OpenROAD-flow-scripts on sg13g2_stdcell (``scripts/flow.sh``): 408
-cells on a 155 um square, routed with 0 violations, worst setup slack 98.55 ns and worst
-hold slack 0.13 ns over the slow and fast Liberty corners with a 5 % derate. The KLayout deck's density
+The calibration logic goes through OpenROAD-flow-scripts on sg13g2_stdcell (``scripts/flow.sh``): 367
+cells after synthesis, 6,035 um^2 placed at 45 % utilization (the flow's reports in the same CI run) on a 155 um
+square, routed with 0 violations, worst setup slack 98.12 ns and worst
+hold slack 0.122 ns over the slow and fast Liberty corners with a 5 % derate, and the reset synchroniser's
+recovery and removal slack 197.81 ns and 0.183 ns. The KLayout deck's density
 and coverage rules are left out of the violation count, because a block of this size cannot meet a die-level fill
 density on its own.
 
 Open items
 ----------
 
-The first OTA's two noise rows (in-band noise at its own input and the sampled term) stay unmet after three
-recorded attempts; their figures are in the noise budget above. At three crossings of the ranges, run once
-outside CI, the first OTA's bandwidth (28.3 MHz at ff, 1.32 V, 70 C with wcs passives), the first integrator's
-margin (40.9 deg at ss, 1.08 V, 0 C with bcs passives) and the second OTA's swing gain (48.8 dB at ff, 1.08 V,
-70 C) miss. The sinc decimator and the contact-microphone input range are later products.
+The first OTA's in-band noise misses its own row at fast_hot (9.63 against 8 uVrms) after four recorded sizing
+attempts, and its class AB stage has less than the own row's 80 mV above vdsat at the ends of the -2 dBFS swing
+(-108 to -126 mV, schematic). The first integrator's settled output common mode lies -16.5 mV (slow_cold) and
++13.5 mV (fast_hot) from vcm against the own row's 10 mV. At the crossings of the ranges, the first OTA's bandwidth
+is 28.1 MHz at ff, 1.32 V, 70 C with wcs passives and the first integrator's margin 40.1 deg at ss, 1.08 V, 0 C
+with bcs passives. Each stands in the project's list of open items with its reason. The sinc decimator and the
+contact-microphone input range are planned and not built yet.

@@ -633,3 +633,37 @@ Second OTA's swing sweep stopped on a mismatch sample (ota2_ac inside the cal be
    at tt, 54.74 dB at ff_hot_low). With mismatch, the centre gain of a sample whose offset drives
    the open-loop output off centre reads as low as 33.7 dB; the model takes only the swing gain, so this figure
    is not used.
+
+Records and CI runs of the review repairs
+-----------------------------------------
+
+The first integrator's configuration on two clean clones
+   Run 1: a clean clone of commit aec8206, ``make cosim gds merged`` and then ``signoff run signoff/int1.toml``
+   alone, 18:39 to 18:42 on 2026-12-24 beside four record runs: SIGNOFF PASS, 5 passed (pex, lvs, drc, spec 3 of 3,
+   faults 2 of 2), 140.9 s. Run 2: the CI run of commit d8de5a4 (``.ci/run`` on a clean clone with an empty HOME,
+   every configuration side by side): SIGNOFF PASS, 5 passed, spec 180 s and faults 185 s. Both of its faults'
+   layout builds ran together in both runs, each in its own TMPDIR.
+
+Top bench stopped at fast_hot (CI run of commit d8de5a4)
+   The CI run of d8de5a4 ended red: the top bench at fast_hot stopped 7.002 us into its run, 2 ns after a falling
+   clock edge 22 cycles in, with a timestep too small and no node named. tt and slow_cold ran through, and every
+   other row of the modulator's configuration was met. The same stop at a clock edge had been seen in the
+   agreement deck at +0.9 of full scale and in the 10 ohm full-period tone record, where the clock pin held only
+   its 50 fF wire estimate behind the buffer's 500 ohm, a 25 ps pole inside a 1 ns edge. The top deck now carries
+   the clock buffer's own 200 fF at the clock pin as those decks do. The cause was not narrowed further (the
+   run's log names no node); the CI run of 9e0e4de is the check.
+
+Power at tt against the plan
+   With the replica CMFB reference in the first OTA the top bench reads 477.2 uW at tt (CI run of d8de5a4) where it
+   read 422.0 uW before (CI run of 8ae99a2): the reference's replica branch adds about 50 uA. The plan's power line
+   (about 340 uA, 410 uW) does not count it, and its contact-range estimate (about 467 uW in all, 45 uW for the
+   15 % bias step) now comes to about 522 uW against the 500 uW row. The plan's number is out of date here; the
+   contact range's power has to be found in the CMFB reference (a replica at a fraction of the current) or
+   elsewhere before that range is built, and this was not done under the review repairs.
+
+Full-period tone records on the current circuits (make tone-record)
+   On a clean clone of commit 6f8406c, started 18:34 beside other runs, the 20 ohm record ran through by 21:07
+   (95.4 dB, second harmonic -96.0 dBc, third -117.4 dBc, noiseless transient), and the 10 ohm record stopped at
+   156.1 us, 768 cycles in, at a rising clock edge with a timestep too small (trouble at vinp). Both record decks
+   now carry the clock buffer's 200 fF at the clock pin, as the agreement and dc-record decks do, and the 10 ohm
+   record was run again on commit d8de5a4 (README, Tone).

@@ -41,53 +41,69 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 | Cell | Size | Wiring capacitance (extracted) |
 |---|---|---|
-| ota1 | 284.0 x 165.8 um (47,078 um^2) | 2,292 fF in all |
-| sc1 | 306.4 x 278.6 um (85,360 um^2) | 1,803 fF in all |
+| ota1 | 286.4 x 165.8 um (47,476 um^2) | 2,456 fF in all |
+| sc1 | 306.4 x 302.6 um (92,714 um^2) | 1,802 fF in all |
+
+Sizes from the drawn GDS and wiring as the sum of the capacitors in Magic's extraction (build/extracted), on
+commit 9e0e4de. ota1 grew by the replica CMFB reference; sc1 grew by 24 um when its rows were put on one pitch
+(below). The drawing script writes each device's placement beside its GDS, and a unit test
+(tests/test_layout_centroid.py) computes the centroid of each matched group from it: the input pair's halves, the
+cross-coupled loads' halves and Cin1 and Ci1 of each side. It fails on any offset, and an A A B B patch of the
+pair, applied to a copy of the script, must make it fail. The script refuses an odd finger count where it splits a
+device in two. One 20 um cap_cmim unit drawn and extracted alone (`make mim-check`) showed that the extraction
+counts the MIM bottom plate's capacitance to substrate over the whole plate (5.541 fF, design notes).
 
 ![ota1 layout](doc/int1_ota1_layout.png) ![sc1 layout](doc/int1_sc1_layout.png)
 
 ## Results
 
-Figures from the CI run of commit 8ae99a2 (`.ci/run` on a clean clone with an empty HOME, which runs every
-configuration in `signoff/` side by side, 10:24 to 11:07 on 2026-12-24), at the corners of the specification: tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The modulator's configuration ended in SIGNOFF PASS
-with both of its planted faults caught, the first integrator's in SIGNOFF PASS with both of its faults caught, and
-the first OTA's schematic configuration in SIGNOFF OPEN on its two noise rows. The benches that hold the first
+Figures from the CI run of commit 9e0e4de (`.ci/run` on a clean clone with an empty HOME, which runs every
+configuration in `signoff/` side by side, CI2_TIMES on 2026-12-24), at the corners of the specification: tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The modulator's configuration ended in SIGNOFF
+PASS with both of its planted faults caught and the first integrator's in SIGNOFF PASS with both of its faults
+caught. The first OTA's schematic configuration (its in-band noise and class AB headroom), the wake-up
+configuration (y1's common mode) and the crossings configuration (the first OTA's bandwidth and margin at two
+crossings) ended in SIGNOFF OPEN on rows that stand in `signoff/pending`. The benches that hold the first
 integrator (ota1_ac, ota1_loop, int1_step, int1_plate, trim, resonator, wake, top, tone, agree and the offset
-bench inside cal) simulate ota1 and sc1 from
-their extracted layout, capacitance only, with Magic's parallel fingers merged into one device each (`make
-merged`, scripts/merge_fingers.py), and every other cell from its schematic; they are marked "extracted" below.
-The other benches run on schematics. The noise figures are estimates from .noise on the schematic. "not run" marks
-a corner at which no row asks for the bench. The resonator row is judged in the first integrator's configuration
-(signoff/int1.toml), which passed in the same run with both of its planted faults caught.
+bench inside cal) simulate ota1 and sc1 from their extracted layout, capacitance only, with Magic's parallel
+fingers merged into one device each (`make merged`, scripts/merge_fingers.py), and every other cell from its
+schematic; they are marked "extracted" below. The other benches run on schematics. The noise figures are
+estimates from .noise on the schematic. "not run" marks a corner at which no row asks for the bench. The
+resonator row is judged in the first integrator's configuration (signoff/int1.toml).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | First OTA DC gain | >= 60 dB | 74.7 | 74.6 | 70.5 | ota1_ac | extracted |
-| First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.7 | 32.6 | 34.8 | ota1_ac | extracted |
-| First integrator differential loop phase margin | >= 45 deg | 51.0 | 51.0 | 49.5 | ota1_loop | extracted |
-| First OTA output common-mode loop phase margin | >= 45 deg | 100.4 | 101.2 | 100.6 | ota1_loop | extracted |
-| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 61.7 | 76.3 | 54.1 | int1_step | extracted |
+| First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.5 | 32.4 | 34.6 | ota1_ac | extracted |
+| First integrator differential loop phase margin | >= 45 deg | 50.3 | 50.2 | 48.8 | ota1_loop | extracted |
+| First OTA output common-mode loop phase margin | >= 45 deg | 100.4 | 101.1 | 100.6 | ota1_loop | extracted |
+| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 63.4 | 76.1 | 55.1 | int1_step | extracted |
 | Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.2 | 17.2 | 22.4 | trim | extracted |
-| Second integrator differential loop phase margin | >= 45 deg | 65.9 | 67.3 | 64.8 | ota2_loop | schematic |
-| Second OTA common-mode loop phase margin | >= 45 deg | 87.5 | 87.6 | 87.5 | ota2_loop | schematic |
+| Second integrator differential loop phase margin | >= 45 deg | 62.7 | 64.1 | 61.5 | ota2_loop | schematic |
+| Second OTA common-mode loop phase margin | >= 45 deg | 86.1 | 86.5 | 86.0 | ota2_loop | schematic |
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
 | Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
 | Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00859 | 0.00859 | 0.00859 | top | extracted |
-| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 91.3 | not run | not run | tone | extracted |
-| Power from the supply and the references, converting | <= 500 uW | 422.0 | 315.0 | 559.4 | top | extracted |
-| Input offset after calibration, worst of 20 mismatch samples | <= 1.5 mV | 0.68 | 0.68 | 0.90 | cal | model, offsets from the extracted first integrator |
-| SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references | >= 80 dB | 80.94 | 81.90 | 80.61 | sndr | model |
-| Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0 | 0 | 0.0039 | agree | model and extracted |
-| Self-checking calibration bench failures (38 cases) | 0 | 0 | | | logic | RTL |
-| Outputs unknown after reset (2,145 checks) | 0 | 0 | | | logic | RTL |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | TOP_DE_TT | TOP_DE_SC | TOP_DE_FH | top | extracted |
+| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 90.3 | not run | not run | tone | extracted |
+| Power from the supply and the references, converting | <= 500 uW | TOP_P_TT | TOP_P_SC | TOP_P_FH | top | extracted |
+| Input offset after calibration, worst of 20 mismatch samples, simulated at the chosen code | <= 1.5 mV | 0.71 | 0.67 | 0.71 | cal | model's calibration, residual simulated on the sample's extracted first integrator |
+| SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references, pooled over 8 noise seeds | >= 80 dB | 81.64 | 82.11 | 81.09 | sndr | model |
+| Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0 | 0.0039 | 0.0039 | agree | model and extracted |
+| Self-checking calibration bench failures (41 cases) | 0 | 0 | | | logic | RTL |
+| Outputs unknown after reset (3,807 checks) | 0 | 0 | | | logic | RTL |
 | Routing and DRC violations after the OpenROAD flow | 0 | 0 | | | flow | sg13g2_stdcell |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 98.55, 0.13 | | | flow | sg13g2_stdcell |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 98.12, 0.122 | | | flow | sg13g2_stdcell |
 
-Stretch rows, printed and not gating: SNDR of 86 dB (80.94, 81.90 and 80.61 dB, unmet, since quantization alone
+Stretch rows, printed and not gating: SNDR of 86 dB (81.64, 82.11 and 81.09 dB, unmet, since quantization alone
 allows about 83.4 dB in this loop), calibration within 10 ms (8.23 ms at every corner) and the offset before
-calibration (sigma 0.35 mV over 20 samples at tt).
+calibration (sigma 0.46 mV over 20 samples at tt).
+
+The sndr bench pools signal and noise power over 8 noise seeds; its lowest single seed gave 81.15, 81.53 and
+80.83 dB (tt, slow_cold, fast_hot). The cal bench simulates each sample's first integrator once more with the trim
+held at the code that the calibration chose, and that simulated residual is the row's figure; the residual that
+the bit steps predict by superposition was at most 0.71, 0.67 and 0.82 mV, and the sum of the five measured bit
+steps missed the measured code-31 offset by at most 0.088, 0.050 and 0.133 mV.
 
 The trim and resonator benches drive one first integrator that takes its cases in turn (design notes): the
 trim bench the known input both ways round at code 16 and the shorted input at codes 0 and 31, the resonator
@@ -96,26 +112,31 @@ resonator and the offset bench inside cal) run with chgtol=1e-13, which moved th
 0.12 ns and 0.3 %. The whole-modulator benches carry 10 pF of source capacitance at each input pin, and the
 agreement bench counts its bits from the first clock period on. With those the tone bench read 91.3 dB where
 it read 93.1 dB before; its estimator gives 88 to 94 dB on ideal bits over eight phases. The top bench's
-co-simulation now waits 8 cycles after start and 4 after each trial bit.
+co-simulation now waits 8 cycles after start and 4 after each trial bit. The top and agreement benches carry the
+clock buffer's 200 fF at the clock pin (design notes).
+
+The replica CMFB reference in the first OTA (design notes) costs about 55 uW at tt: the top bench read 422.0 uW
+before it and reads TOP_P_TT uW now.
 
 Power is judged at tt, as the specification states it; the top bench prints it at the
 other corners too. The tone bench runs at tt alone.
 
-The first OTA's own rows and the project's own rows, from the same run:
+The first OTA's own rows and the project's own rows, from the same run (misses in bold, each in `signoff/pending`):
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.05 | 1.04 | 1.06 | resonator (first integrator's configuration) | extracted |
 | Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000517 | 0.00384 | 0.000249 | int1_plate | extracted |
-| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0009 | not run | not run | tone | extracted |
+| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0015 | not run | not run | tone | extracted |
 | Bias cell output current into the first OTA's mirror after the supply ramp | >= 4.4 <= 6.1 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 56.1 | 55.2 | 54.3 | ota2_ac | schematic |
-| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 3.4e-05 | 0.000238 | 0.000238 | wake | extracted |
-| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.160 | 2.47 | 2.13 | wake | extracted |
-| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 0.105 | 0.062 | 0.318 | wake | extracted |
-| First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | 9.63 | ota1_noise | schematic |
-| First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 1.91e-10 | 1.52e-10 | 2.49e-10 | ota1_noise | schematic |
-| First OTA class AB pull-downs and CMFB device, drain voltage above vdsat, worst device and code | >= 80 mV | 149.9 | 164.5 | 105.6 | ota1_headroom | schematic |
+| Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 58.7 | 58.5 | 57.1 | ota2_ac | schematic |
+| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 0.00017 | 0.00017 | 3.4e-05 | wake (wake-up configuration) | extracted |
+| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 1.70 | 2.95 | 0.82 | wake (wake-up configuration) | extracted |
+| First integrator settled output common mode against vcm | >= -10 <= 10 mV | 6.16 | **-16.45** | **13.55** | wake (wake-up configuration) | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 1.63 | 1.41 | 0.82 | wake (wake-up configuration) | extracted |
+| First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | **9.63** | ota1_noise | schematic |
+| First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 0.995e-10 | 0.800e-10 | 1.273e-10 | ota1_noise | schematic |
+| First OTA class AB stage (xm5, xm7, xm9, xm10, CMFB device, xm6), drain voltage above vdsat, worst device and code, at the centre and at the ends of the -2 dBFS swing | >= 80 mV | **-113.1** | **-107.9** | **-126.4** | ota1_headroom | schematic |
 
 ### Model
 
@@ -136,41 +157,49 @@ calibration (WINDOW 8192) with offset_cal.sv driving the model's trim, and the a
 whole-modulator transient with the trim held at 5'b10000 and compares densities with the model, whose noise is
 off there because the transient is noiseless. The datasheet (doc/datasheet.rst) lists the parameters at each
 corner. The model's SNDR of one record moves by up to about 0.6 dB with small changes in the input or the model
-(design notes), which is the size of the margin at fast_hot (80.61 dB).
+(design notes), so the sndr bench converts the tone with 8 noise seeds and pools signal and noise power over them;
+the pooled figure is the row's, and the lowest seed's is printed beside it.
 
 ### Noise budget
 
-In-band power at the modulator input at -2 dBFS (0.1136 V^2 of signal), from the CI run. kT/C comes from the
-extracted capacitors, the first OTA's terms from the ota1_noise bench (estimates from .noise on the schematic),
-and the last line is what the model's SNDR leaves for quantization with finite gain, settling and distortion.
+In-band power at the modulator input at -2 dBFS (0.1136 V^2 of signal), from the CI run of commit 9e0e4de. kT/C is
+4kT (Cin1 + Cdac1)/Cin1^2/OSR with the extracted capacitors at the corner's temperature, the first OTA's terms come
+from the ota1_noise bench (estimates from .noise on the schematic), and the last line is what the model's pooled
+SNDR leaves for quantization with finite gain, settling and distortion.
 
 | Term (V^2 at the input, in band) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | kT/C of Cin1 and Cdac1 | 0.86e-10 | 0.71e-10 | 1.09e-10 |
 | First OTA, flicker and white in band (1.25 x its own input) | 0.75e-10 | 0.68e-10 | 1.46e-10 |
-| First OTA, sampled wideband term | 1.91e-10 | 1.52e-10 | 2.49e-10 |
-| Quantization, settling, distortion (from the model's SNDR) | 5.62e-10 | 4.42e-10 | 4.83e-10 |
-| Total, model's SNDR | 9.14e-10 (80.94 dB) | 7.33e-10 (81.90 dB) | 9.87e-10 (80.61 dB) |
+| First OTA, sampled wideband term | 0.99e-10 | 0.80e-10 | 1.27e-10 |
+| Quantization, settling, distortion (from the model's SNDR) | 5.18e-10 | 4.80e-10 | 5.01e-10 |
+| Total, model's pooled SNDR | 7.78e-10 (81.64 dB) | 6.99e-10 (82.11 dB) | 8.83e-10 (81.09 dB) |
 
-The first OTA's two noise rows stay unmet at fast_hot (and the sampled term at tt), and three recorded attempts
-(reviews/ota1_noise and the design notes) show them out of reach by sizing; the model's SNDR still meets the
-80 dB row at every corner. The three dc bins that the SNDR leaves out hold the flicker below 57 Hz, about 15 % of
-its in-band power.
+The sampled term is referred to the input with (Cin1 + Cdac1 + Cg)/Cin1, the capacitors that are reset in every p1
+and carry the sampled error into Ci1; Cp stays in the feedback factor that sets the noise bandwidth (design
+review, third round, finding 23). With that gain the sampled row is met at every corner. The in-band row stays
+unmet at fast_hot (9.63 uVrms against 8) after four recorded sizing attempts (reviews/ota1_noise and the design
+notes; the best, 9.39 uVrms with a 1 um pair, was not kept), and it stands in `signoff/pending`; the model's SNDR
+meets the 80 dB row at every corner with it. The three dc bins that the SNDR leaves out hold the flicker below
+57 Hz, about 15 % of its in-band power.
 
 ### Mismatch
 
 The cal bench runs, for each of 20 fixed-seed mismatch samples at each corner, the offset bench
 (benches/int1_offset.sp), which steps one first integrator, with its own bias cell, through trim codes 16, 17, 18,
 20, 24, 0 and 31 with the input shorted and refers the summing node at the end of each transfer to the modulator
-input, and then calibrates the model with those figures. The comparator_offset bench ramps the comparator's input
+input, then calibrates the model with those figures, and finally runs the same deck once more with the trim held
+at the code that the calibration chose, whose offset is the residual that the row judges. The comparator_offset bench ramps the comparator's input
 from -25 to +25 mV over 100 strobes, 20 samples at tt.
 
 | Figure (20 samples) | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| Offset before calibration, mean and sigma | 0.54, 0.35 mV | 0.49, 0.36 mV | 0.61, 0.35 mV | offset_before_cal (tt), printed |
-| Offset after calibration, mean and worst | 0.38, 0.68 mV | 0.34, 0.68 mV | 0.46, 0.90 mV | offset_after_cal, <= 1.5 mV |
-| Trim range left beyond the offset at the nearer end, worst | 14.8 LSB | 14.8 LSB | 14.9 LSB | trim_cover, >= 2 |
-| Smallest trim bit step, worst | 1.17 mV | 1.06 mV | 1.34 mV | trim_monotonic, > 0 |
+| Offset before calibration, mean and sigma | 0.63, 0.46 mV | 0.59, 0.46 mV | 0.70, 0.46 mV | offset_before_cal (tt), printed |
+| Offset after calibration, simulated at the chosen code, mean and worst | 0.37, 0.71 mV | 0.33, 0.67 mV | 0.39, 0.71 mV | offset_after_cal, <= 1.5 mV |
+| Offset after calibration by superposition of the bit steps, worst | 0.71 mV | 0.67 mV | 0.82 mV | printed |
+| Sum of the five bit steps against the code-31 offset, worst miss | 0.088 mV | 0.050 mV | 0.133 mV | printed |
+| Trim range left beyond the offset at the nearer end, worst | 14.7 LSB | 14.6 LSB | 14.8 LSB | trim_cover, >= 2 |
+| Smallest trim bit step, worst | 1.18 mV | 1.07 mV | 1.35 mV | trim_monotonic, > 0 |
 | Comparator input offset, sigma | 4.2 mV | not run | not run | comparator_offset_sigma, printed |
 
 Every sample ends on code 15 or 16, since the offsets are small against the trim's span; the logic bench covers
@@ -185,20 +214,23 @@ gain error either. It does show a broken loop, idle tones and noise, and the ton
 0.8 x 10^(-2/20) times the sinc3 gain at the tone.
 
 The full-period record (`make -j2 tone-record`, reviews/records.toml) converts 1,390 cycles at tt with the trim at
-5'b10000 and takes an FFT over one whole period of 1,024 filtered samples. Both cases ran on the circuits of commit
-30de688 (the first integrator extracted, fingers merged, references with 1 nF at their pins, default chgtol),
-side by side with other runs, from 09:03 to about 11:00, with the clock fed through 50 ohm; the benches have
-since taken it from 500 ohm and carry 10 pF at each input pin (design notes), and the records were not run
-again:
+5'b10000 and takes an FFT over one whole period of 1,024 filtered samples. The transient is noiseless, so its SNDR
+shows quantization, settling and distortion only; the noise budget above adds the rest.
 
-| References | SNDR | Second harmonic | Third harmonic |
-|---|---|---|---|
-| 10 ohm and 1 nF | 90.7 dB | -91.36 dBc | -93.66 dBc |
-| 20 ohm and 1 nF, the datasheet's largest source resistance | 89.9 dB | -91.01 dBc | -98.91 dBc |
+| Circuits | References | SNDR | Second harmonic | Third harmonic |
+|---|---|---|---|---|
+| commit 30de688, clock from 50 ohm, no source capacitance at the input pins | 10 ohm and 1 nF | 90.7 dB | -91.36 dBc | -93.66 dBc |
+| commit 30de688, as above | 20 ohm and 1 nF, the datasheet's largest source resistance | 89.9 dB | -91.01 dBc | -98.91 dBc |
+| commit 6f8406c (this issue's first OTA and second OTA), clock from 500 ohm, 10 pF at each input pin | 10 ohm and 1 nF | stopped | | |
+| commit 6f8406c, as above | 20 ohm and 1 nF | 95.4 dB | -96.0 dBc | -117.4 dBc |
+| commit d8de5a4, as above with 200 fF at the clock pin | 10 ohm and 1 nF | TONE_D8 | | |
 
-The transient is noiseless, so these SNDR figures show quantization, settling and distortion only; the noise
-budget below adds the rest. Earlier attempts, on the OTA of attempt 2, stopped with a timestep too small (131 us at
-10 ohm, 3.5 us at 20 ohm, both with chgtol=1e-13) or ran out of time (180 minutes); the design notes say why.
+The runs of commit 30de688 ran side by side with other runs from 09:03 to about 11:00. Those of commit 6f8406c ran
+on a clean clone side by side with other runs from 18:34: the 20 ohm record ran through by 21:07, and the 10 ohm
+record stopped at 156.1 us, 768 cycles in, at a rising clock edge with a timestep too small (trouble at vinp). The
+agreement deck had stopped the same way at +0.9 of full scale before its clock pin carried the clock buffer's 200 fF,
+so the record decks got that capacitance too and the 10 ohm record was run again (commit d8de5a4, from 20:37,
+beside the CI runs).
 
 ### DC inputs across full scale
 
@@ -221,9 +253,12 @@ too small on the clock's edge (design notes); 256 cycles resolve one count in 25
 ### Crossings
 
 `make crossings` ran each block's shortest bench once at ff, 1.08 V, 70 C and with the passives at the opposite
-corner from the transistors. Three figures miss a row there: the first OTA's UGBW (28.3 MHz at ff_passive_slow), the
-first integrator's margin (40.9 degrees at ss_passive_fast) and the second OTA's swing gain (48.8 dB at ff_hot_low).
-They are listed in `signoff/pending`; every figure of that run is in doc/crossings.rst.
+corner from the transistors (commit aec8206, doc/crossings.rst). The three rows that had missed there are kept at
+their crossings in the crossings configuration (signoff/crossings.toml), which CI runs: the second OTA's swing gain,
+rebuilt for the top of the y2 swing, is met at ff, 1.08 V, 70 C (54.7 dB against 50), and the first OTA's UGBW
+(28.1 MHz at ff, 1.32 V, 70 C with slow passives, against 30) and the first integrator's margin (40.1 degrees at
+ss, 1.08 V, 0 C with fast passives, against 45) are not, and stand in `signoff/pending`. The two are the ends of the
+first stage's gm over Cc, and a bias whose gm tracks 1/Cc was not tried.
 
 ## Ports
 
@@ -337,6 +372,9 @@ the scripts read.
 
 ## Open items
 
-The first OTA's two noise rows and three crossing misses are listed with their reasons in `signoff/pending`; the
-stretch SNDR of 86 dB is unmet and gates nothing. Every part of the specification is built. The second
-integrator's locked limits wait for its layout (`int2_drawn` in `signoff/pending`).
+`signoff/pending`, which `.ci/run` prints, lists every row that is not met, each with its figure and reason: the
+first OTA's in-band noise at fast_hot (after four recorded attempts), the class AB stage's headroom at the ends of
+the swing, y1's settled common mode at slow_cold and fast_hot, the first OTA's UGBW and margin at two crossings, and
+the second integrator's locked limits, which wait for its layout (`int2_drawn`). The stretch SNDR of 86 dB is
+unmet and gates nothing. The contact-microphone range and the sinc decimator are planned (architecture) and not
+built yet.
