@@ -9,7 +9,7 @@ cancelled each time the chip wakes.
 
 On the real-number model, whose parameters come from transistor-level block benches at each corner, it reaches
 81.6 dB SNDR at tt and 81.1 dB at the worst corner (fast_hot) for a 2.44 kHz tone at -2 dBFS, pooled over eight
-noise seeds. It draws TOP_P_TT uW at tt from the supply and the references while converting, and the calibration
+noise seeds. It draws 477.2 uW at tt from the supply and the references while converting, and the calibration
 leaves at most 0.71 mV of offset at the input over 60 mismatch samples, in 8.23 ms.
 
 Every figure below names its source: the model, the schematic, or the extracted layout of the first integrator
@@ -210,9 +210,9 @@ Rows of the specification, each judged at every corner unless the row names one.
      - schematic (bias_start)
    * - Ones-density error at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows
      - <= 0.03
-     - TOP_DE_TT
-     - TOP_DE_SC
-     - TOP_DE_FH
+     - 0.00859
+     - 0.0125
+     - 0.00859
      - extracted first integrator, other cells schematic, logic in co-simulation (top)
    * - Tone SNDR on transistors, -2 dBFS at 4.88 kHz, 512 cycles, sinc3 and sine fit
      - >= 75 dB
@@ -222,9 +222,9 @@ Rows of the specification, each judged at every corner unless the row names one.
      - extracted first integrator (tone), tt only
    * - Power from the supply and the references, converting
      - <= 500 uW
-     - TOP_P_TT
-     - (TOP_P_SC)
-     - (TOP_P_FH)
+     - 477.2
+     - (351.5)
+     - (639.5)
      - extracted first integrator (top), judged at tt
    * - Input offset after calibration, 20 mismatch samples, worst, simulated at the chosen code
      - <= 1.5 mV
@@ -446,9 +446,9 @@ the CI run), at tt and at fast_hot, the corner with the least margin:
    * - Dynamic range: the level at which a unit-slope fit of SNDR from -80 to -40 dBFS reaches 0 dB, below full scale
      - 83.96 dB
      - 83.02 dB
-   * - Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), P = TOP_P_TT uW at tt from the top bench
-     - FOM_TT dB
-     - FOM_FH dB
+   * - Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), P = 477.2 uW at tt from the top bench
+     - 158.5 dB
+     - 158.2 dB
 
 .. image:: sndr_level.png
 

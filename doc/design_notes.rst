@@ -641,8 +641,18 @@ The first integrator's configuration on two clean clones
    Run 1: a clean clone of commit aec8206, ``make cosim gds merged`` and then ``signoff run signoff/int1.toml``
    alone, 18:39 to 18:42 on 2026-12-24 beside four record runs: SIGNOFF PASS, 5 passed (pex, lvs, drc, spec 3 of 3,
    faults 2 of 2), 140.9 s. Run 2: the CI run of commit d8de5a4 (``.ci/run`` on a clean clone with an empty HOME,
-   every configuration side by side): SIGNOFF PASS, 5 passed, spec 180 s and faults 185 s. Both of its faults'
-   layout builds ran together in both runs, each in its own TMPDIR.
+   every configuration side by side): SIGNOFF PASS, 5 passed, spec 180 s and faults 185 s. It passed a third time
+   in the CI run of 9e0e4de (spec 149 s, faults 152 s). Both of its faults' layout builds ran together in every
+   run, each in its own TMPDIR.
+
+CI over 45 minutes (CI run of 9e0e4de)
+   The CI run of 9e0e4de took 3,220 s with one record run beside it (README, Simulation time). The top and tone
+   benches, each one ngspice thread, took about 45 minutes of wall time against about 30 in the run of 8ae99a2,
+   and the agreement bench found a place only at 28 minutes and ended at 50.6. The work added under the review
+   repairs is about 60 extra offset-deck runs in cal, seven more model conversions in each sndr run and the
+   crossings configuration, and the wake-up runs now overlap the long benches from the start. A run with
+   nothing beside it was not made, so whether it fits in 45 minutes is not known; starting the agreement bench
+   with the long benches, or moving work out of the whole-modulator benches, is the next step.
 
 Top bench stopped at fast_hot (CI run of commit d8de5a4)
    The CI run of d8de5a4 ended red: the top bench at fast_hot stopped 7.002 us into its run, 2 ns after a falling
@@ -651,7 +661,9 @@ Top bench stopped at fast_hot (CI run of commit d8de5a4)
    agreement deck at +0.9 of full scale and in the 10 ohm full-period tone record, where the clock pin held only
    its 50 fF wire estimate behind the buffer's 500 ohm, a 25 ps pole inside a 1 ns edge. The top deck now carries
    the clock buffer's own 200 fF at the clock pin as those decks do. The cause was not narrowed further (the
-   run's log names no node); the CI run of 9e0e4de is the check.
+   run's log names no node). In the CI run of 9e0e4de the top bench ran through at all three corners with the
+   same density errors at tt and slow_cold as before (0.00859 and 0.0125), 0.00859 at fast_hot and 477.2 uW at
+   tt (477.2 before), and the modulator's configuration passed 30 of 30 rows with both faults caught.
 
 Power at tt against the plan
    With the replica CMFB reference in the first OTA the top bench reads 477.2 uW at tt (CI run of d8de5a4) where it

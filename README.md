@@ -58,7 +58,7 @@ counts the MIM bottom plate's capacitance to substrate over the whole plate (5.5
 ## Results
 
 Figures from the CI run of commit 9e0e4de (`.ci/run` on a clean clone with an empty HOME, which runs every
-configuration in `signoff/` side by side, CI2_TIMES on 2026-12-24), at the corners of the specification: tt (1.2 V,
+configuration in `signoff/` side by side, 21:33 to 22:27 on 2026-12-24), at the corners of the specification: tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The modulator's configuration ended in SIGNOFF
 PASS with both of its planted faults caught and the first integrator's in SIGNOFF PASS with both of its faults
 caught. The first OTA's schematic configuration (its in-band noise and class AB headroom), the wake-up
@@ -84,9 +84,9 @@ resonator row is judged in the first integrator's configuration (signoff/int1.to
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
 | Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
 | Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | TOP_DE_TT | TOP_DE_SC | TOP_DE_FH | top | extracted |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00859 | 0.0125 | 0.00859 | top | extracted |
 | Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 90.3 | not run | not run | tone | extracted |
-| Power from the supply and the references, converting | <= 500 uW | TOP_P_TT | TOP_P_SC | TOP_P_FH | top | extracted |
+| Power from the supply and the references, converting | <= 500 uW | 477.2 | 351.5 | 639.5 | top | extracted |
 | Input offset after calibration, worst of 20 mismatch samples, simulated at the chosen code | <= 1.5 mV | 0.71 | 0.67 | 0.71 | cal | model's calibration, residual simulated on the sample's extracted first integrator |
 | SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references, pooled over 8 noise seeds | >= 80 dB | 81.64 | 82.11 | 81.09 | sndr | model |
 | Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0 | 0.0039 | 0.0039 | agree | model and extracted |
@@ -116,7 +116,7 @@ co-simulation now waits 8 cycles after start and 4 after each trial bit. The top
 clock buffer's 200 fF at the clock pin (design notes).
 
 The replica CMFB reference in the first OTA (design notes) costs about 55 uW at tt: the top bench read 422.0 uW
-before it and reads TOP_P_TT uW now.
+before it and reads 477.2 uW now.
 
 Power is judged at tt, as the specification states it; the top bench prints it at the
 other corners too. The tone bench runs at tt alone.
@@ -159,6 +159,14 @@ off there because the transient is noiseless. The datasheet (doc/datasheet.rst) 
 corner. The model's SNDR of one record moves by up to about 0.6 dB with small changes in the input or the model
 (design notes), so the sndr bench converts the tone with 8 noise seeds and pools signal and noise power over them;
 the pooled figure is the row's, and the lowest seed's is printed beside it.
+
+The model's SNDR against the tone's level (level bench, one noise seed, `make datasheet-plots` on commit aec8206, the
+circuits of the CI run) peaks at 81.33 dB at -2 dBFS at tt and 81.00 dB at -1 dBFS at fast_hot; the dynamic range,
+from a unit-slope fit between -80 and -40 dBFS, is 83.96 and 83.02 dB. With the top bench's 477.2 uW at tt the
+Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), is 158.5 dB (tt) and 158.2 dB (fast_hot's peak with
+the tt power).
+
+![SNDR against input level](doc/sndr_level.png)
 
 ### Noise budget
 
@@ -343,32 +351,30 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit 8ae99a2 (`.ci/run` on a clean clone with an empty HOME, on this machine's eight cores, with
-nothing else running) took 2,570 s (42.8 minutes), within the 45-minute limit and over the 30-minute aim. The
-runs before it took 2,952 s (commit 03ea72a) and 62.9 minutes (commit 91baa6b). From the run folders' times,
-counted from the start of the wall time that `.ci/run` prints:
+The CI run of commit 9e0e4de (`.ci/run` on a clean clone with an empty HOME, on this machine's eight cores) took
+3,220 s (53.7 minutes), over the 45-minute limit, while one ngspice run of the full-period tone record ran beside
+it on the same cores. The run before it, of commit d8de5a4, shared the cores with two record runs for its first
+half hour and took 54 minutes to its red end. The last run on a machine with nothing else running, of commit
+8ae99a2, took 2,570 s (42.8 minutes). A run of this commit with nothing beside it was not made. From the run
+folders' times, counted from the start of the wall time that `.ci/run` prints:
 
 | Runs | Start | End |
 |---|---|---|
-| first integrator's configuration, both faults | 0 min | 3.7 min |
-| top bench, three corners | 2.9 min | 31.2 to 32.7 min |
-| tone bench, tt | 3.1 min | 33.5 min |
-| 63 cal runs | 3.3 min | 16.7 min |
-| agree bench, three corners | 17.2 to 17.6 min | 33.9 to 35.0 min |
-| wake-up bench, tt | 19.9 min | 30.5 min |
-| wake-up bench, slow_cold and fast_hot | 30.5 and 31.2 min | 41.0 and 41.7 min |
-| modulator's two faults | 41.7 min | 42.8 min |
+| first integrator's configuration, both faults | 0 min | 5.3 min |
+| wake-up configuration, three corners | 0.5 min | 17.6 to 19.7 min |
+| top bench, three corners | 0.2 min | 45.6 to 46.2 min |
+| tone bench, tt | 4.1 min | 49.7 min |
+| 60 cal runs | 4.3 min | 28.0 min |
+| agree bench, three corners | 28.0 to 29.8 min | 49.3 to 50.6 min |
+| modulator's two faults | 50.6 min | 53.7 min |
 
-The machine is full until about 35 minutes. The wake-up bench's rows come after every locked row, so its runs at
-slow_cold and fast_hot wait for a place until the top bench ends, and the last seven minutes hold those two runs
-alone. What made the run shorter, each measured in the design notes: the trim and resonator benches on one first
-integrator instead of four and two, chgtol=1e-13 on the one-integrator benches (a third fewer time points with the
-same figures), a 5 ns step ceiling on the tone bench (8 % less time, the same figures), shorter waits in the top
-bench's co-simulation (44 cycles less at each corner) and the agreement bench counting from the first clock period
-(20 cycles less at each corner). Earlier changes are in the design notes too: KLU for every transistor bench except
-the whole-modulator top and agree benches and the first OTA's schematic configuration, the trapezoidal rule for the
-wake-up bench, merged fingers in the extracted cells, chgtol=5e-14 for the long benches, and traces only for what
-the scripts read.
+Since commit 8ae99a2 the wake-up runs start with CI in their own configuration, the sndr bench converts eight
+seeds instead of one, the cal bench simulates each sample once more at its chosen code, and the crossings
+configuration adds three short benches; the first OTA's replica CMFB reference and the 200 fF at the clock pin
+are in every whole-modulator transient. The top and tone benches, about 30 minutes each in the run of 8ae99a2,
+took 45 minutes here, and the agreement bench waits until about 28 minutes for a place and then sets the end.
+Bringing CI back under 45 minutes (starting the agreement bench with the others, or moving work out of the
+whole-modulator benches) is open.
 
 ## Open items
 
