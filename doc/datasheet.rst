@@ -476,18 +476,18 @@ SNDR against the resistance at tt (make datasheet-plots, the same parameters as 
      - 500
      - 1000
    * - SNDR (dB)
+     - 81.49
+     - 81.48
      - 81.33
-     - 81.33
-     - 80.94
-     - 80.83
-     - 79.90
-     - 73.89
+     - 81.28
+     - 80.25
+     - 73.87
      - 63.80
-     - 57.02
+     - 57.00
 
 Up to 50 ohm the droop mostly recovers within p2, and the SNDR moves by less than the loop's own spread from one
 record to the next (up to about 0.6 dB). From 100 ohm the droop no longer recovers within p2, and the SNDR falls
-below the row at about 95 ohm, so the 20 ohm limit keeps a factor of about five.
+below the row at about 105 ohm, so the 20 ohm limit keeps a factor of about five.
 
 .. image:: reference_resistance.png
 

@@ -111,7 +111,8 @@ bench y2 held at +0.3 V and then at -0.3 V, six transfers each. The one-integrat
 resonator and the offset bench inside cal) run with chgtol=1e-13, which moved their figures by at most 0.05 mV,
 0.12 ns and 0.3 %. The whole-modulator benches carry 10 pF of source capacitance at each input pin, and the
 agreement bench counts its bits from the first clock period on. With those the tone bench read 91.3 dB where
-it read 93.1 dB before; its estimator gives 88 to 94 dB on ideal bits over eight phases. The top bench's
+it read 93.1 dB before (90.3 dB in the CI run of 9e0e4de); its estimator gives 88 to 94 dB on ideal bits over
+eight phases. The top bench's
 co-simulation now waits 8 cycles after start and 4 after each trial bit. The top and agreement benches carry the
 clock buffer's 200 fF at the clock pin (design notes).
 
