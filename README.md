@@ -230,7 +230,7 @@ shows quantization, settling and distortion only; the noise budget above adds th
 |---|---|---|---|---|
 | commit 30de688, clock from 50 ohm, no source capacitance at the input pins | 10 ohm and 1 nF | 90.7 dB | -91.36 dBc | -93.66 dBc |
 | commit 30de688, as above | 20 ohm and 1 nF, the datasheet's largest source resistance | 89.9 dB | -91.01 dBc | -98.91 dBc |
-| commit 6f8406c (this issue's first OTA and second OTA), clock from 500 ohm, 10 pF at each input pin | 10 ohm and 1 nF | stopped | | |
+| commit 6f8406c (the replica CMFB reference, the rebuilt second OTA), clock from 500 ohm, 10 pF at each input pin | 10 ohm and 1 nF | stopped | | |
 | commit 6f8406c, as above | 20 ohm and 1 nF | 95.4 dB | -96.0 dBc | -117.4 dBc |
 | commit d8de5a4, as above with 200 fF at the clock pin | 10 ohm and 1 nF | TONE_D8 | | |
 
