@@ -232,15 +232,15 @@ shows quantization, settling and distortion only; the noise budget above adds th
 | commit 30de688, as above | 20 ohm and 1 nF, the datasheet's largest source resistance | 89.9 dB | -91.01 dBc | -98.91 dBc |
 | commit 6f8406c (the replica CMFB reference, the rebuilt second OTA), clock from 500 ohm, 10 pF at each input pin | 10 ohm and 1 nF | stopped | | |
 | commit 6f8406c, as above | 20 ohm and 1 nF | 95.4 dB | -96.0 dBc | -117.4 dBc |
-| commit d8de5a4, as above with 200 fF at the clock pin | 10 ohm and 1 nF | not finished | | |
+| commit d8de5a4, as above with 200 fF at the clock pin | 10 ohm and 1 nF | ended by hand, not finished | | |
 
 The runs of commit 30de688 ran side by side with other runs from 09:03 to about 11:00. Those of commit 6f8406c ran
 on a clean clone side by side with other runs from 18:34: the 20 ohm record ran through by 21:07, and the 10 ohm
 record stopped at 156.1 us, 768 cycles in, at a rising clock edge with a timestep too small (trouble at vinp). The
 agreement deck had stopped the same way at +0.9 of full scale before its clock pin carried the clock buffer's 200 fF,
 so the record decks got that capacitance too and the 10 ohm record was run again (commit d8de5a4, from 20:37,
-beside the CI runs). That run had not stopped and had not finished when this README was written (22:40, about
-100 minutes of its one core), so the 10 ohm record on the current circuits is not recorded yet.
+beside the CI runs). That run had neither stopped nor finished after about 100 minutes of its one core, and it was
+ended by hand at 22:40 to free the machine, so the 10 ohm record on the current circuits is not recorded yet.
 
 ### DC inputs across full scale
 
