@@ -151,6 +151,25 @@ crossings: cosim gds merged
 		xargs -P 2 -n 2 sh -c 'signoff sim reviews/crossings.toml $$0 --corner $$1 --out build/crossings/$$0-$$1 \
 			> build/crossings/$$0-$$1.log 2>&1; tail -n 4 build/crossings/$$0-$$1.log'
 
+# the first integrator's shortest benches at every crossing of 1.08 and 1.32 V with 0 and 70 C, for tt, ss and ff
+# with slow, typical and fast passives (doc/crossings.rst). signoff sim exits non-zero on a missed row, which is a
+# result here; a point that gave no figure fails the target.
+GRID_BENCHES := ota1_ac ota1_loop int1_step
+GRID_CORNERS := $(foreach process,tt ss ff,$(foreach passives,slow typical fast,grid_$(process)_$(passives)))
+
+.PHONY: crossings-grid
+crossings-grid: cosim gds merged
+	mkdir -p build/crossings-grid
+	-for bench in $(GRID_BENCHES); do for corner in $(GRID_CORNERS); do echo $$bench $$corner; done; done | \
+		xargs -P 2 -n 2 sh -c 'signoff sim reviews/crossings.toml $$0 --corner $$1 --at vdd=1.08,1.32 --at temp=0,70 \
+			-j 4 --out build/crossings-grid/$$0-$$1 > build/crossings-grid/$$0-$$1.log 2>&1'
+	status=0; for bench in $(GRID_BENCHES); do for corner in $(GRID_CORNERS); do \
+		values=build/crossings-grid/$$bench-$$corner/spec/values.csv; \
+		echo "== $$bench $$corner"; cat build/crossings-grid/$$bench-$$corner/spec/table.md || status=1; \
+		awk -F, 'NR > 1 { count[$$1]++ } END { for (row in count) if (count[row] != 4) exit 1; exit (NR < 2) }' $$values \
+			|| { echo "$$bench $$corner: a supply and temperature point gave no figure"; status=1; }; \
+	done; done; exit $$status
+
 # one 20 um cap_cmim unit drawn and extracted: the bottom plate's capacitance to substrate against its Metal5 area
 # and perimeter in Magic's rules (7.136 aF/um2 and 27.527 aF/um), recorded in the design notes
 mim-check:

@@ -4,6 +4,10 @@
 
 .param fs_diff=0.6
 
+* The transfer phase is lengthened to about 196 ns so that the output reaches the value it settles to
+* before p2 falls; p1, the clock edges and the input and DAC timing within their phases are the product's.
+.param tck=300n
+
 * supply, references and clock through their source resistance
 * supply and references ramp together, so the run needs no operating point
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -11,16 +15,16 @@ vrp vrp 0 pwl(0 0 1u {vrefp})
 rrp vrp vrefp 10
 vrn vrn 0 pwl(0 0 1u {vrefn})
 rrn vrn vrefn 10
-vck ck 0 pulse(0 {vdd} 2u 1n 1n 99n 200n)
+vck ck 0 pulse(0 {vdd} 2u 1n 1n 99n {tck})
 rck ck clk 50
 
 * full-scale input and DAC in opposite signs, alternating each cycle, so every transfer moves y1 by 0.45 of full scale
-vip vip 0 pulse({0.6-fs_diff/2} {0.6+fs_diff/2} 2.15u 1n 1n 199n 400n)
-vin vin 0 pulse({0.6+fs_diff/2} {0.6-fs_diff/2} 2.15u 1n 1n 199n 400n)
+vip vip 0 pulse({0.6-fs_diff/2} {0.6+fs_diff/2} 2.15u 1n 1n {tck-1n} {2*tck})
+vin vin 0 pulse({0.6+fs_diff/2} {0.6-fs_diff/2} 2.15u 1n 1n {tck-1n} {2*tck})
 rip vip vinp 100
 rin vin vinn 100
-vq vq 0 pulse(0 {vdd} 2.05u 1n 1n 199n 400n)
-vqb vqb 0 pulse({vdd} 0 2.05u 1n 1n 199n 400n)
+vq vq 0 pulse(0 {vdd} 2.05u 1n 1n {tck-1n} {2*tck})
+vqb vqb 0 pulse({vdd} 0 2.05u 1n 1n {tck-1n} {2*tck})
 rq vq q 100
 rqb vqb qb 100
 vlo lo 0 0
@@ -59,16 +63,13 @@ xl31 y1p31 y1n31 vcm31 vrefn da231p da231n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0
 * benches, with the same figures at the three corners (design notes)
 .options chgtol=1e-13
 
-* 16 cycles after the clock starts. The transfer at cycle 16 settled within 0.1 ns of the one
-* at cycle 30 at tt, 1.1 ns faster at fast_hot and 1.9 ns slower at slow_cold, where the output
-* common mode is still approaching its value (design notes), so the shorter record does not
-* flatter the figure
-.tran 1n 5.22u uic
+* the transfer of cycle 16 is measured
+.tran 1n {2u+16*tck+20n} uic
 .save v(p2) v(y1p16) v(y1n16) v(y1p0) v(y1n0) v(y1p31) v(y1n31)
 
 .control
 run
-* the last transfer of the record
+* the last transfer of the record, judged against its value 0.5 ns before p2 falls
 meas tran t_rise when v(p2)=0.6 rise=last
 meas tran t_fall when v(p2)=0.6 fall=last
 let t_end = t_fall - 0.5n

@@ -679,3 +679,44 @@ Full-period tone records on the current circuits (make tone-record)
    156.1 us, 768 cycles in, at a rising clock edge with a timestep too small (trouble at vinp). Both record decks
    now carry the clock buffer's 200 fF at the clock pin, as the agreement and dc-record decks do, and the 10 ohm
    record was run again on commit d8de5a4 (README, Tone).
+
+First integrator at 70 C
+------------------------
+
+Settling judged against the output at the end of p2 (int1_step, every corner)
+   The step bench took its final value 0.5 ns before p2 fell, about 96 ns after the transfer began, while the
+   output was still moving, so a slow tail shifted the band along with the output and read short. With the
+   transfer phase lengthened to 196 ns (clock high 99 ns in a 300 ns period, p1, the edges and the input and DAC
+   timing within their phases as before) the same circuit settled in 88.5 ns at slow_cold (code 31), not
+   76.1 ns, and in 98.9 ns at ss, 1.08 V, 70 C with passives wcs. The bench now runs with the lengthened phase.
+
+UGBW and settling short with slow and typical transistors at 70 C (ota1_ac, int1_step, crossings)
+   The sign-off corners pair ss with 0 C and ff with 70 C, and no run had put slow or typical transistors at
+   70 C. There the UGBW was 24.3 MHz (ss, 1.08 V, passives wcs) and 28.5 MHz (tt, 1.08 V), against 30. The
+   pair runs near weak inversion, so its gm per current falls with kT/q (gm/Id 23 at tt, 25.6 at slow_cold,
+   21.0 at ss and 70 C), the bias is vrefn over rppd and falls with the slow resistor, and the MIM Cc grows with
+   the slow capacitor. The second stage's poles sit near the crossover at that corner, so the UGBW rose only as
+   about the 0.9th power of the OTA's current.
+
+   The OTA now runs every branch at 1.14 times the bias cell's current (xmbias at 7 um, xmrs at 3.5 um so that
+   the output cascode gate stays where it was), paid for by running the CMFB reference's replicas at four times
+   their length, which cuts them to a fraction of their current and keeps the OTA's own supply current at tt
+   within 7 uA of the old one, and the output common mode within 5 mV at tt and fast_hot and 6 mV higher at
+   slow_cold. The class AB mirror xm8 into xm6 is 0.85 um long in place of 1 um: its pole at gp and gn set the p1
+   margin, which rose by 2 to 4 degrees. On the extracted layout the integrator now settles in 55.4, 75.2 and
+   51.2 ns (tt, slow_cold, fast_hot) and in 74.0 ns at tt, 1.08 V, 70 C, with UGBW 39.5, 36.5 and 36.6 MHz,
+   30.8 MHz at tt, 1.08 V, 70 C and 31.0 MHz at ff, 1.32 V, 70 C with passives wcs, which mends that crossing.
+
+   Slow transistors at 70 C with passives wcs stay short: 26.6 MHz and 92.2 ns. Three attempts are recorded in
+   reviews/ota1_hot. A larger nulling resistor lifts the open-loop gain near crossover and brought the settling
+   there to 76 ns, but its zero falls below the crossover at 0 C, where the second stage's gm is higher, and the
+   doublet's tail took slow_cold past 80 ns from 9.1 um on. A smaller Cc or more bias moved the UGBW at that
+   corner by less than their share. An rsil section in Rz (positive temperature coefficient) gained 1.6 MHz in
+   ac, and its thermal node made the integrator's transients 3.5 times slower and stop at slow_cold. Both rows
+   stay open for that corner, with tt, 1.08 V, 70 C met in the same rows of the crossings configuration.
+
+   The change costs in-band noise at fast_hot, 10.78 uVrms against 9.63 before (estimate from .noise on the
+   schematic, an open row already), from the higher current and the shorter mirror. The class AB headroom at
+   the swing ends improved slightly (-109, -105 and -125 mV against -113, -108 and -126). Keeping xmrs at 4 um
+   had raised the cascode gate with the current and cost 25 mV of it. The p1 margin at ss, 1.08 V, 0 C with
+   passives bcs is 42.6 degrees against 40.1, still short.

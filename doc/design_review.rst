@@ -331,3 +331,8 @@ stands in signoff/pending with its figure and reason.
        whole plate's area and perimeter in Magic's rules, against 2.687 fF for the rim alone. The extraction
        counts it, so no pending row and no added estimate.
      - ``make mim-check``, recorded in the design notes
+   * - 36
+     - Slow and typical transistors at 70 C were never run; settling was judged at the end of p2.
+     - Bandwidth and settling rows missed
+     - Settled-value measure; OTA at 1.14 times its bias.
+     - Crossings configuration rows
