@@ -8,20 +8,22 @@ counts ones over 8192-cycle windows and sets a five-bit current trim in the firs
 cancelled each time the chip wakes.
 
 On the real-number model, whose parameters come from transistor-level block benches at each corner, it reaches
-81.6 dB SNDR at tt and 81.1 dB at the worst corner (fast_hot) for a 2.44 kHz tone at -2 dBFS, pooled over eight
-noise seeds. It draws 477.2 uW at tt from the supply and the references while converting, and the calibration
-leaves at most 0.71 mV of offset at the input over 60 mismatch samples, in 8.23 ms.
+81.7 dB SNDR at tt and 81.0 dB at the worst corner (fast_hot) for a 2.44 kHz tone at -2 dBFS, pooled over eight
+noise seeds. It draws 485.2 uW at tt from the supply and the references while converting, and the calibration
+leaves at most 0.81 mV of offset at the input over 60 mismatch samples, in 8.23 ms. The first integrator misses
+its bandwidth and settling rows with slow transistors at 70 C on the low supply (Open items).
 
 Every figure below names its source: the model, the schematic, or the extracted layout of the first integrator
 (ota1 and sc1, capacitance only). Unless a row says otherwise, the figures come from the CI run of commit
-9e0e4de (2026-12-24, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
+6a28a9f (2026-12-25, ``.ci/run`` on a clean clone), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and
 capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Noise figures of the clocked circuit are estimates from
 ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in a transient. The
-pictures are made by ``make datasheet-plots`` (scripts/plot_datasheet.py) from its own runs of the same benches,
-at tt and, for the calibration residuals, 20 samples at each corner, on commit aec8206 with the cal runs again on
-c6ea633 after the second OTA's sweep was split (the circuits are those of the CI run); each names its bench and
-netlist in its footnote. Their figures equal those of the CI run (SNDR 81.644 dB pooled at tt, first seed 81.33 dB
-in the spectrum; worst residual 0.71, 0.67 and 0.71 mV).
+pictures are made by scripts/plot_datasheet.py from runs of the same benches, and each names its bench and
+netlist in its footnote. The first OTA's gain and phase, the first integrator's step and the model's spectrum
+come from runs at tt on commit 6a28a9f (signoff sim into build/datasheet and ``plot_datasheet.py --only``), and
+their figures equal those of the CI run. The calibration pictures, the SNDR against level and the SNDR against
+reference resistance come from ``make datasheet-plots`` on commit aec8206 (cal runs again on c6ea633), with the
+first OTA as it was before its bias was raised for 70 C, and were not run again.
 
 Block diagram
 -------------
@@ -144,39 +146,39 @@ Rows of the specification, each judged at every corner unless the row names one.
      - Source (bench)
    * - First OTA dc gain
      - >= 60 dB
-     - 74.7
-     - 74.6
-     - 70.5
+     - 73.0
+     - 73.1
+     - 66.9
      - extracted (ota1_ac)
    * - First OTA unity-gain bandwidth with the integrator load
      - >= 30 MHz
-     - 35.5
-     - 32.4
-     - 34.6
+     - 39.5
+     - 36.5
+     - 36.6
      - extracted (ota1_ac)
    * - First integrator differential loop phase margin, both phases, codes 0, 16, 31
      - >= 45 deg
-     - 50.3
-     - 50.2
-     - 48.8
+     - 52.4
+     - 50.9
+     - 53.0
      - extracted (ota1_loop)
    * - First OTA output common-mode loop phase margin
      - >= 45 deg
-     - 100.4
-     - 101.1
-     - 100.6
+     - 101.3
+     - 102.3
+     - 101.5
      - extracted (ota1_loop)
-   * - First integrator settling to 0.1 % of a full-scale step
+   * - First integrator settling to 0.1 % of its settled value after a 0.27 V step at y1 (full-scale input against the DAC), transfer phase lengthened to 196 ns
      - <= 80 ns
-     - 63.4
-     - 76.1
-     - 55.1
+     - 55.4
+     - 75.2
+     - 51.2
      - extracted (int1_step)
    * - Trim span each side, referred to the modulator input
      - >= 15 mV
-     - 19.2
-     - 17.2
-     - 22.4
+     - 19.7
+     - 17.7
+     - 23.0
      - extracted first integrator (trim); the specification asks for the schematic, and the trim sits in the drawn OTA
    * - Second integrator differential loop phase margin
      - >= 45 deg
@@ -210,39 +212,39 @@ Rows of the specification, each judged at every corner unless the row names one.
      - schematic (bias_start)
    * - Ones-density error at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows
      - <= 0.03
-     - 0.00859
      - 0.0125
+     - 0.00469
      - 0.00859
      - extracted first integrator, other cells schematic, logic in co-simulation (top)
    * - Tone SNDR on transistors, -2 dBFS at 4.88 kHz, 512 cycles, sinc3 and sine fit
      - >= 75 dB
-     - 90.3
+     - 93.3
      - not run
      - not run
      - extracted first integrator (tone), tt only
    * - Power from the supply and the references, converting
      - <= 500 uW
-     - 477.2
-     - (351.5)
-     - (639.5)
+     - 485.2
+     - (362.4)
+     - (641.2)
      - extracted first integrator (top), judged at tt
    * - Input offset after calibration, 20 mismatch samples, worst, simulated at the chosen code
      - <= 1.5 mV
-     - 0.71
+     - 0.70
      - 0.67
-     - 0.71
+     - 0.81
      - model's calibration; offsets and trim steps from each sample's extracted first integrator, the residual simulated on it at the chosen code (cal)
    * - SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references
      - >= 80 dB
-     - 81.64
-     - 82.11
-     - 81.09
+     - 81.69
+     - 81.96
+     - 80.98
      - model (sndr), 262,144 cycles, signal and noise pooled over 8 noise seeds
    * - Ones density, model against transistors, -6 dBFS dc over 256 cycles, trim at 5'b10000
      - <= 0.02
      - 0
-     - 0.0039
-     - 0.0039
+     - 0
+     - 0
      - model and extracted first integrator (agree)
    * - Self-checking calibration bench failures (41 cases)
      - 0
@@ -289,9 +291,9 @@ Stretch rows, printed and not gating:
      - Source (bench)
    * - SNDR stretch
      - >= 86 dB
-     - 81.64
-     - 82.11
-     - 81.09
+     - 81.69
+     - 81.96
+     - 80.98
      - model (sndr); unmet
    * - Calibration time
      - <= 10 ms
@@ -301,7 +303,7 @@ Stretch rows, printed and not gating:
      - model (cal)
    * - Input offset before calibration, sigma of 20 samples (mean)
      - reported
-     - 0.46 mV (0.63)
+     - 0.53 mV (0.58)
      - --
      - --
      - extracted first integrator (cal)
@@ -337,41 +339,41 @@ figures to the model. From the CI run:
      - 2.653, 0.663, 13.26
      - 2.173, 0.543, 10.87
    * - Summing-node parasitic Cp1 (pF), ota1_noise
-     - 1.145
-     - 1.117
-     - 1.177
+     - 1.189
+     - 1.158
+     - 1.233
    * - First OTA gain at the centre and at +/-0.25 V a side (dB), ota1_ac
-     - 74.9, 64.4
-     - 74.9, 62.1
-     - 70.7, 60.9
+     - 73.1, 62.7
+     - 73.3, 60.5
+     - 67.1, 57.2
    * - First OTA unity-gain frequency (MHz), ota1_ac
-     - 36.1
-     - 33.0
-     - 35.2
+     - 40.1
+     - 37.1
+     - 37.2
    * - First OTA slew rate, differential (V/us), ota1_slew
-     - 21.1
-     - 16.5
-     - 24.2
+     - 23.4
+     - 18.3
+     - 25.8
    * - Second OTA gain, worst over its swing (dB), ota2_ac
      - 58.7
      - 58.5
      - 57.1
    * - Offset at the input, trim at 16 (mV), ota1_ac x noise gain
-     - 0.60
-     - 0.54
-     - 0.70
+     - 0.62
+     - 0.56
+     - 0.72
    * - First OTA flicker in band at the input (V^2), ota1_noise
      - 6.9e-11
      - 6.4e-11
-     - 9.2e-11
+     - 9.4e-11
    * - First OTA white noise in band at the input (V^2), ota1_noise
-     - 6.0e-12
-     - 4.0e-12
-     - 5.4e-11
+     - 7.1e-12
+     - 4.4e-12
+     - 8.8e-11
    * - First OTA sampled wideband term (V^2), ota1_noise
-     - 0.99e-10
-     - 0.80e-10
-     - 1.27e-10
+     - 0.96e-10
+     - 0.77e-10
+     - 1.18e-10
 
 The agreement row compares the model with the transistors on the same input: -6 dBFS dc for 256 cycles from
 the first clock period on, with the trim at 5'b10000. The model runs without its noise there, since the transient is
@@ -398,28 +400,29 @@ after the other terms.
      - 0.71e-10
      - 1.09e-10
    * - First OTA, flicker and white in band
-     - 0.75e-10
+     - 0.76e-10
      - 0.68e-10
-     - 1.46e-10
+     - 1.82e-10
    * - First OTA, sampled wideband
-     - 0.99e-10
-     - 0.80e-10
-     - 1.27e-10
+     - 0.96e-10
+     - 0.77e-10
+     - 1.18e-10
    * - Quantization with finite gain, settling, distortion (what the model's SNDR leaves)
-     - 5.18e-10
-     - 4.80e-10
-     - 5.01e-10
+     - 5.12e-10
+     - 5.06e-10
+     - 4.96e-10
    * - Total, from the model's SNDR pooled over 8 seeds
-     - 7.78e-10 (81.64 dB)
-     - 6.99e-10 (82.11 dB)
-     - 8.83e-10 (81.09 dB)
+     - 7.70e-10 (81.69 dB)
+     - 7.23e-10 (81.96 dB)
+     - 9.06e-10 (80.98 dB)
 
 kT/C is 4kT (Cin1 + Cdac1)/Cin1^2/OSR at the corner's temperature. The sampled term is referred to the input with
 (Cin1 + Cdac1 + Cg)/Cin1, the capacitors that are reset in every p1 and carry the sampled error into Ci1, while Cp
 stays in the feedback factor that sets the noise bandwidth; with it the sampled term meets its own row
-(1.5e-10 V^2) at every corner. The in-band term misses its own row (8 uVrms) at fast_hot with 9.63 uVrms after
-four recorded sizing attempts. The model's SNDR meets the 80 dB row at every corner, with 1.09 dB to spare at
-fast_hot pooled over eight seeds, whose single records spread from 80.83 to 81.51 dB there. The flicker part below
+(1.5e-10 V^2) at every corner. The in-band term misses its own row (8 uVrms) at fast_hot with 10.78 uVrms after
+four recorded sizing attempts (9.63 uVrms before the first OTA's bias was raised for 70 C, whose white part rose
+with it). The model's SNDR meets the 80 dB row at every corner, with 0.98 dB to spare at fast_hot pooled over
+eight seeds, whose single records spread from 80.73 to 81.14 dB there. The flicker part below
 57 Hz falls in the spectrum's three dc bins, which the SNDR leaves out, so about 15 % of the flicker power is not
 counted.
 
@@ -427,8 +430,8 @@ SNDR against input level
 ------------------------
 
 The model's SNDR and SNR against the level of the 2.44 kHz tone, from -100 to 0 dBFS, with 20 ohm references and
-one noise seed (level bench of scripts/model_bench.py, ``make datasheet-plots`` on commit aec8206, the circuits of
-the CI run), at tt and at fast_hot, the corner with the least margin:
+one noise seed (level bench of scripts/model_bench.py, ``make datasheet-plots`` on commit aec8206, with the first
+OTA before its bias was raised for 70 C), at tt and at fast_hot, the corner with the least margin:
 
 .. list-table::
    :header-rows: 1
@@ -446,9 +449,9 @@ the CI run), at tt and at fast_hot, the corner with the least margin:
    * - Dynamic range: the level at which a unit-slope fit of SNDR from -80 to -40 dBFS reaches 0 dB, below full scale
      - 83.96 dB
      - 83.02 dB
-   * - Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), P = 477.2 uW at tt from the top bench
+   * - Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), P = 485.2 uW at tt from the top bench (CI run of 6a28a9f)
      - 158.5 dB
-     - 158.2 dB
+     - 158.1 dB
 
 .. image:: sndr_level.png
 
@@ -461,7 +464,8 @@ Reference source resistance
 Cin1 takes a reference charge of Cin1 x (0.3 V - x/2) each cycle, which depends on the input, so a reference with
 source resistance droops with the signal and adds a third harmonic. The references must therefore come from at
 most 20 ohm with 1 nF of decoupling at each pin; the sndr row is judged with 20 ohm in the model. The model's
-SNDR against the resistance at tt (make datasheet-plots, the same parameters as the sndr row at tt, one noise seed):
+SNDR against the resistance at tt (make datasheet-plots on commit aec8206, with the first OTA before its bias was
+raised for 70 C, one noise seed):
 
 .. list-table::
    :header-rows: 1
@@ -507,32 +511,32 @@ sc1), then the whole wake-up calibration on the model with the product's window 
      - slow_cold
      - fast_hot
    * - Offset before, mean and sigma (mV)
-     - 0.63, 0.46
-     - 0.59, 0.46
-     - 0.70, 0.46
+     - 0.58, 0.53
+     - 0.53, 0.52
+     - 0.65, 0.55
    * - Offset after, simulated at the chosen code, mean and worst (mV)
-     - 0.37, 0.71
-     - 0.33, 0.67
-     - 0.39, 0.71
+     - 0.36, 0.70
+     - 0.34, 0.67
+     - 0.39, 0.81
    * - End codes
      - 15, 16
      - 15, 16
      - 15, 16
    * - Trim left beyond the offset at the nearer end, worst (LSB)
-     - 14.7
      - 14.6
-     - 14.8
+     - 14.5
+     - 14.7
    * - Smallest bit step, worst (mV)
-     - 1.18
-     - 1.07
-     - 1.35
+     - 1.20
+     - 1.09
+     - 1.37
 
 The residual is simulated: after the model's calibration the cal bench runs the sample's first integrator once
 more with the trim held at the chosen code. The residual predicted by superposition of the bit steps was at most
-0.71, 0.67 and 0.82 mV, and the sum of the five measured bit steps missed the measured code-31 offset by at most
-0.088, 0.050 and 0.133 mV (tt, slow_cold, fast_hot).
+0.70, 0.67 and 0.94 mV, and the sum of the five measured bit steps missed the measured code-31 offset by at most
+0.081, 0.036 and 0.129 mV (tt, slow_cold, fast_hot).
 
-The trim LSB is 1.08 to 1.38 mV at the input over the samples and corners, so the residual stays within about
+The trim LSB is 1.10 to 1.42 mV at the input over the samples and corners, so the residual stays within about
 half an LSB plus the threshold's shift of 0.73 mV (4 counts) and the count noise. The mismatch offsets are small
 against the span, so every sample ends at code 15 or 16; the logic bench covers offsets across and beyond the
 whole span.
@@ -541,6 +545,10 @@ whole span.
 
 First OTA and first integrator
 ------------------------------
+
+The first OTA's open-loop gain and phase at code 16 with the integrator load (73.1 dB, 40.1 MHz), the first
+integrator's last transfer at code 16 with its 0.1 % band (273 mV, settled in 54.0 ns; the row's figure is the
+worst code, 55.4 ns) and the model's spectrum of one noise seed (81.28 dB), all at tt on commit 6a28a9f:
 
 .. image:: ota1_gain_phase.png
 
@@ -566,7 +574,7 @@ fails on any offset. Sizes are from the GDS, wiring is the sum of the capacitors
      - Wiring capacitance (extracted)
    * - ota1
      - 286.4 x 165.8 um
-     - 2,456 fF
+     - 2,454 fF
    * - sc1
      - 306.4 x 302.6 um
      - 1,802 fF
@@ -586,10 +594,18 @@ density on its own.
 Open items
 ----------
 
-The first OTA's in-band noise misses its own row at fast_hot (9.63 against 8 uVrms) after four recorded sizing
-attempts, and its class AB stage has less than the own row's 80 mV above vdsat at the ends of the -2 dBFS swing
-(-108 to -126 mV, schematic). The first integrator's settled output common mode lies -16.5 mV (slow_cold) and
-+13.5 mV (fast_hot) from vcm against the own row's 10 mV. At the crossings of the ranges, the first OTA's bandwidth
-is 28.1 MHz at ff, 1.32 V, 70 C with wcs passives and the first integrator's margin 40.1 deg at ss, 1.08 V, 0 C
-with bcs passives. Each stands in the project's list of open items with its reason. The sinc decimator and the
-contact-microphone input range are planned and not built yet.
+The first integrator fails two rows of the specification with slow transistors at 70 C on the low supply, which
+the specification's ranges allow: at ss, 1.08 V, 70 C with slow passives its UGBW is 26.6 MHz against 30 MHz and
+it settles in 92.2 ns against 80 ns. With slow passives at 1.08 V and 70 C the UGBW also misses with typical
+(28.1 MHz) and fast transistors (29.6 MHz), and at 1.08 V and 0 C with fast passives the first integrator's
+margin is 42.6 (ss) and 44.7 degrees (tt) against 45 (extracted first integrator, ``make crossings-grid`` on
+the circuits of commit 6a28a9f and the crossings configuration in its CI run; every crossing in
+doc/crossings.rst). Three design attempts on the rows at 70 C are recorded, and every one of these rows stands
+open.
+
+The first OTA's in-band noise misses its own row at fast_hot (10.78 against 8 uVrms, 9.63 before the OTA's bias
+was raised for the rows above) after four recorded sizing attempts, and its class AB stage has less than the own
+row's 80 mV above vdsat at the ends of the -2 dBFS swing (-105 to -125 mV, schematic). The first integrator's
+settled output common mode lies -13.4 mV (slow_cold) and +12.7 mV (fast_hot) from vcm against the own row's 10 mV
+(+9.8 mV at tt, met). Each stands in the project's list of open items with its reason. The sinc decimator and
+the contact-microphone input range are planned and not built yet.

@@ -685,7 +685,8 @@ First integrator at 70 C
 
 Settling judged against the output at the end of p2 (int1_step, every corner)
    The step bench took its final value 0.5 ns before p2 fell, about 96 ns after the transfer began, while the
-   output was still moving, so a slow tail shifted the band along with the output and read short. With the
+   output was still moving, so the band was centred on a value the output had not reached and a slow tail
+   inside it read as settled. With the
    transfer phase lengthened to 196 ns (clock high 99 ns in a 300 ns period, p1, the edges and the input and DAC
    timing within their phases as before) the same circuit settled in 88.5 ns at slow_cold (code 31), not
    76.1 ns, and in 98.9 ns at ss, 1.08 V, 70 C with passives wcs. The bench now runs with the lengthened phase.
@@ -695,8 +696,9 @@ UGBW and settling short with slow and typical transistors at 70 C (ota1_ac, int1
    70 C. There the UGBW was 24.3 MHz (ss, 1.08 V, passives wcs) and 28.5 MHz (tt, 1.08 V), against 30. The
    pair runs near weak inversion, so its gm per current falls with kT/q (gm/Id 23 at tt, 25.6 at slow_cold,
    21.0 at ss and 70 C), the bias is vrefn over rppd and falls with the slow resistor, and the MIM Cc grows with
-   the slow capacitor. The second stage's poles sit near the crossover at that corner, so the UGBW rose only as
-   about the 0.9th power of the OTA's current.
+   the slow capacitor. Scaling the whole OTA's current showed that the UGBW there follows the current about in
+   proportion, so 30 MHz needed about 1.24 times the current there, while the power row at tt left room for
+   about 1.05 times.
 
    The OTA now runs every branch at 1.14 times the bias cell's current (xmbias at 7 um, xmrs at 3.5 um so that
    the output cascode gate stays where it was), paid for by running the CMFB reference's replicas at four times
@@ -705,7 +707,8 @@ UGBW and settling short with slow and typical transistors at 70 C (ota1_ac, int1
    slow_cold. The class AB mirror xm8 into xm6 is 0.85 um long in place of 1 um: its pole at gp and gn set the p1
    margin, which rose by 2 to 4 degrees. On the extracted layout the integrator now settles in 55.4, 75.2 and
    51.2 ns (tt, slow_cold, fast_hot) and in 74.0 ns at tt, 1.08 V, 70 C, with UGBW 39.5, 36.5 and 36.6 MHz,
-   30.8 MHz at tt, 1.08 V, 70 C and 31.0 MHz at ff, 1.32 V, 70 C with passives wcs, which mends that crossing.
+   30.8 MHz at tt, 1.08 V, 70 C and 31.0 MHz at ff, 1.32 V, 70 C with passives wcs (28.1 before), which mends
+   that crossing.
 
    Slow transistors at 70 C with passives wcs stay short: 26.6 MHz and 92.2 ns. Three attempts are recorded in
    reviews/ota1_hot. A larger nulling resistor lifts the open-loop gain near crossover and brought the settling
@@ -719,4 +722,7 @@ UGBW and settling short with slow and typical transistors at 70 C (ota1_ac, int1
    schematic, an open row already), from the higher current and the shorter mirror. The class AB headroom at
    the swing ends improved slightly (-109, -105 and -125 mV against -113, -108 and -126). Keeping xmrs at 4 um
    had raised the cascode gate with the current and cost 25 mV of it. The p1 margin at ss, 1.08 V, 0 C with
-   passives bcs is 42.6 degrees against 40.1, still short.
+   passives bcs is 42.6 degrees against 40.1, still short. In the CI run of commit 6a28a9f the top bench read
+   485.2 uW at tt (477.2 before), and the wake-up bench put y1's settled common mode at +9.8, -13.4 and +12.7 mV
+   (tt, slow_cold, fast_hot) against +6.2, -16.5 and +13.6 before: the row of +/-10 mV still holds at tt, with
+   0.2 mV to spare.

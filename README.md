@@ -41,11 +41,11 @@ sides as one common-centroid array of 0.6 pF units inside a dummy ring. The othe
 
 | Cell | Size | Wiring capacitance (extracted) |
 |---|---|---|
-| ota1 | 286.4 x 165.8 um (47,476 um^2) | 2,456 fF in all |
+| ota1 | 286.4 x 165.8 um (47,476 um^2) | 2,454 fF in all |
 | sc1 | 306.4 x 302.6 um (92,714 um^2) | 1,802 fF in all |
 
 Sizes from the drawn GDS and wiring as the sum of the capacitors in Magic's extraction (build/extracted), on
-commit 9e0e4de. ota1 grew by the replica CMFB reference; sc1 grew by 24 um when its rows were put on one pitch
+commit 6a28a9f. ota1 grew by the replica CMFB reference; sc1 grew by 24 um when its rows were put on one pitch
 (below). The drawing script writes each device's placement beside its GDS, and a unit test
 (tests/test_layout_centroid.py) computes the centroid of each matched group from it: the input pair's halves, the
 cross-coupled loads' halves and Cin1 and Ci1 of each side. It fails on any offset, and an A A B B patch of the
@@ -57,53 +57,54 @@ counts the MIM bottom plate's capacitance to substrate over the whole plate (5.5
 
 ## Results
 
-Figures from the CI run of commit 9e0e4de (`.ci/run` on a clean clone with an empty HOME, which runs every
-configuration in `signoff/` side by side, 21:33 to 22:27 on 2026-12-24), at the corners of the specification: tt (1.2 V,
+Figures from the CI run of commit 6a28a9f (`.ci/run` on a clean clone with an empty HOME, which runs every
+configuration in `signoff/` side by side, 10:00 to 10:49 on 2026-12-25), at the corners of the specification: tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The modulator's configuration ended in SIGNOFF
 PASS with both of its planted faults caught and the first integrator's in SIGNOFF PASS with both of its faults
 caught. The first OTA's schematic configuration (its in-band noise and class AB headroom), the wake-up
-configuration (y1's common mode) and the crossings configuration (the first OTA's bandwidth and margin at two
-crossings) ended in SIGNOFF OPEN on rows that stand in `signoff/pending`. The benches that hold the first
-integrator (ota1_ac, ota1_loop, int1_step, int1_plate, trim, resonator, wake, top, tone, agree and the offset
-bench inside cal) simulate ota1 and sc1 from their extracted layout, capacitance only, with Magic's parallel
-fingers merged into one device each (`make merged`, scripts/merge_fingers.py), and every other cell from its
-schematic; they are marked "extracted" below. The other benches run on schematics. The noise figures are
+configuration (y1's common mode) and the crossings configuration (the first integrator with slow passives at
+70 C and with fast passives at 0 C, on the low supply) ended in SIGNOFF OPEN on rows that stand in
+`signoff/pending`. The benches that hold the first integrator (int1_step, int1_plate, trim, resonator, wake, top,
+tone, agree and the offset bench inside cal) simulate ota1 and sc1 from their extracted layout, capacitance only,
+with Magic's parallel fingers merged into one device each (`make merged`, scripts/merge_fingers.py), and every
+other cell from its schematic; ota1_ac and ota1_loop hold the extracted ota1 with the integrator's capacitors as a
+lumped load. They are marked "extracted" below. The other benches run on schematics. The noise figures are
 estimates from .noise on the schematic. "not run" marks a corner at which no row asks for the bench. The
 resonator row is judged in the first integrator's configuration (signoff/int1.toml).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| First OTA DC gain | >= 60 dB | 74.7 | 74.6 | 70.5 | ota1_ac | extracted |
-| First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 35.5 | 32.4 | 34.6 | ota1_ac | extracted |
-| First integrator differential loop phase margin | >= 45 deg | 50.3 | 50.2 | 48.8 | ota1_loop | extracted |
-| First OTA output common-mode loop phase margin | >= 45 deg | 100.4 | 101.1 | 100.6 | ota1_loop | extracted |
-| First integrator settling to 0.1% of a full-scale step | <= 80 ns | 63.4 | 76.1 | 55.1 | int1_step | extracted |
-| Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.2 | 17.2 | 22.4 | trim | extracted |
+| First OTA DC gain | >= 60 dB | 73.0 | 73.1 | 66.9 | ota1_ac | extracted |
+| First OTA unity-gain bandwidth with the integrator load | >= 30 MHz | 39.5 | 36.5 | 36.6 | ota1_ac | extracted |
+| First integrator differential loop phase margin | >= 45 deg | 52.4 | 50.9 | 53.0 | ota1_loop | extracted |
+| First OTA output common-mode loop phase margin | >= 45 deg | 101.3 | 102.3 | 101.5 | ota1_loop | extracted |
+| First integrator settling to 0.1% of its settled value after a 0.27 V step at y1 (full-scale input against the DAC), p2 lengthened to 196 ns | <= 80 ns | 55.4 | 75.2 | 51.2 | int1_step | extracted |
+| Five-bit trim span, each side, referred to the modulator input | >= 15 mV | 19.7 | 17.7 | 23.0 | trim | extracted |
 | Second integrator differential loop phase margin | >= 45 deg | 62.7 | 64.1 | 61.5 | ota2_loop | schematic |
 | Second OTA common-mode loop phase margin | >= 45 deg | 86.1 | 86.5 | 86.0 | ota2_loop | schematic |
 | Narrowest of the four clock phases, high at half supply | >= 90 ns | 97.0 | 95.6 | 97.7 | clock | schematic |
 | Narrowest gap between opposite phases, both below 10% of supply | >= 0 ns | 0.313 | 0.499 | 0.216 | clock | schematic |
 | Reference current 10 us after a 10 us supply ramp | >= 2.5 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
-| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.00859 | 0.0125 | 0.00859 | top | extracted |
-| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 90.3 | not run | not run | tone | extracted |
-| Power from the supply and the references, converting | <= 500 uW | 477.2 | 351.5 | 639.5 | top | extracted |
-| Input offset after calibration, worst of 20 mismatch samples, simulated at the chosen code | <= 1.5 mV | 0.71 | 0.67 | 0.71 | cal | model's calibration, residual simulated on the sample's extracted first integrator |
-| SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references, pooled over 8 noise seeds | >= 80 dB | 81.64 | 82.11 | 81.09 | sndr | model |
-| Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0 | 0.0039 | 0.0039 | agree | model and extracted |
+| Ones-density error against 0.70 at -6 dBFS dc over 256 cycles, after calibration with 32-cycle windows | <= 0.03  | 0.0125 | 0.00469 | 0.00859 | top | extracted |
+| Tone SNDR, -2 dBFS at 4.8828125 kHz, 512 cycles after 64 start cycles, sinc3 and sine fit | >= 75 dB | 93.3 | not run | not run | tone | extracted |
+| Power from the supply and the references, converting | <= 500 uW | 485.2 | 362.4 | 641.2 | top | extracted |
+| Input offset after calibration, worst of 20 mismatch samples, simulated at the chosen code | <= 1.5 mV | 0.70 | 0.67 | 0.81 | cal | model's calibration, residual simulated on the sample's extracted first integrator |
+| SNDR, 2.44140625 kHz at -2 dBFS, 25 kHz band, 20 ohm references, pooled over 8 noise seeds | >= 80 dB | 81.69 | 81.96 | 80.98 | sndr | model |
+| Ones density, model against transistors, -6 dBFS dc, 256 cycles, trim at 5'b10000 | <= 0.02 | 0 | 0 | 0 | agree | model and extracted |
 | Self-checking calibration bench failures (41 cases) | 0 | 0 | | | logic | RTL |
 | Outputs unknown after reset (3,807 checks) | 0 | 0 | | | logic | RTL |
 | Routing and DRC violations after the OpenROAD flow | 0 | 0 | | | flow | sg13g2_stdcell |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | >= 0 ns | 98.12, 0.122 | | | flow | sg13g2_stdcell |
 
-Stretch rows, printed and not gating: SNDR of 86 dB (81.64, 82.11 and 81.09 dB, unmet, since quantization alone
+Stretch rows, printed and not gating: SNDR of 86 dB (81.69, 81.96 and 80.98 dB, unmet, since quantization alone
 allows about 83.4 dB in this loop), calibration within 10 ms (8.23 ms at every corner) and the offset before
-calibration (sigma 0.46 mV over 20 samples at tt).
+calibration (sigma 0.53 mV over 20 samples at tt).
 
-The sndr bench pools signal and noise power over 8 noise seeds; its lowest single seed gave 81.15, 81.53 and
-80.83 dB (tt, slow_cold, fast_hot). The cal bench simulates each sample's first integrator once more with the trim
+The sndr bench pools signal and noise power over 8 noise seeds; its lowest single seed gave 81.28, 81.64 and
+80.73 dB (tt, slow_cold, fast_hot). The cal bench simulates each sample's first integrator once more with the trim
 held at the code that the calibration chose, and that simulated residual is the row's figure; the residual that
-the bit steps predict by superposition was at most 0.71, 0.67 and 0.82 mV, and the sum of the five measured bit
-steps missed the measured code-31 offset by at most 0.088, 0.050 and 0.133 mV.
+the bit steps predict by superposition was at most 0.70, 0.67 and 0.94 mV, and the sum of the five measured bit
+steps missed the measured code-31 offset by at most 0.081, 0.036 and 0.129 mV.
 
 The trim and resonator benches drive one first integrator that takes its cases in turn (design notes): the
 trim bench the known input both ways round at code 16 and the shorted input at codes 0 and 31, the resonator
@@ -111,13 +112,14 @@ bench y2 held at +0.3 V and then at -0.3 V, six transfers each. The one-integrat
 resonator and the offset bench inside cal) run with chgtol=1e-13, which moved their figures by at most 0.05 mV,
 0.12 ns and 0.3 %. The whole-modulator benches carry 10 pF of source capacitance at each input pin, and the
 agreement bench counts its bits from the first clock period on. With those the tone bench read 91.3 dB where
-it read 93.1 dB before (90.3 dB in the CI run of 9e0e4de); its estimator gives 88 to 94 dB on ideal bits over
+it read 93.1 dB before (93.3 dB in the CI run of 6a28a9f); its estimator gives 88 to 94 dB on ideal bits over
 eight phases. The top bench's
 co-simulation now waits 8 cycles after start and 4 after each trial bit. The top and agreement benches carry the
 clock buffer's 200 fF at the clock pin (design notes).
 
-The replica CMFB reference in the first OTA (design notes) costs about 55 uW at tt: the top bench read 422.0 uW
-before it and reads 477.2 uW now.
+The first OTA runs every branch at 1.14 times the bias cell's current for its bandwidth at 70 C, and its replica
+CMFB reference runs at four times the length of the devices it copies, about 21 uA in place of 53 uA at tt
+(design notes). The top bench reads 485.2 uW at tt, against 477.2 uW before both changes.
 
 Power is judged at tt, as the specification states it; the top bench prints it at the
 other corners too. The tone bench runs at tt alone.
@@ -127,17 +129,17 @@ The first OTA's own rows and the project's own rows, from the same run (misses i
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Resonator feedback into the first integrator over its design value Cg/Ci1, with sign | >= 0.7 <= 1.3  | 1.05 | 1.04 | 1.06 | resonator (first integrator's configuration) | extracted |
-| Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000517 | 0.00384 | 0.000249 | int1_plate | extracted |
-| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0015 | not run | not run | tone | extracted |
+| Cin1 input plate from a reference to an input near 0.6 V, error left when p1 opens | <= 0.1 % | 0.000487 | 0.00400 | 0.000223 | int1_plate | extracted |
+| Fitted tone amplitude over the ideal 0.8 x 10^(-2/20) times the sinc3 gain at the tone | >= 0.98 <= 1.02  | 1.0016 | not run | not run | tone | extracted |
 | Bias cell output current into the first OTA's mirror after the supply ramp | >= 4.4 <= 6.1 uA | 5.14 | 4.65 | 5.72 | bias_start | schematic |
 | Second OTA differential dc gain, worst over +/-0.25 V on each output | >= 50 dB | 58.7 | 58.5 | 57.1 | ota2_ac | schematic |
-| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 0.00017 | 0.00017 | 3.4e-05 | wake (wake-up configuration) | extracted |
-| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 1.70 | 2.95 | 0.82 | wake (wake-up configuration) | extracted |
-| First integrator settled output common mode against vcm | >= -10 <= 10 mV | 6.16 | **-16.45** | **13.55** | wake (wake-up configuration) | extracted |
-| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 1.63 | 1.41 | 0.82 | wake (wake-up configuration) | extracted |
-| First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.91 | 6.58 | **9.63** | ota1_noise | schematic |
-| First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 0.995e-10 | 0.800e-10 | 1.273e-10 | ota1_noise | schematic |
-| First OTA class AB stage (xm5, xm7, xm9, xm10, CMFB device, xm6), drain voltage above vdsat, worst device and code, at the centre and at the ends of the -2 dBFS swing | >= 80 mV | **-113.1** | **-107.9** | **-126.4** | ota1_headroom | schematic |
+| Reference current at cycle 128 after the supply ramp against its settled value | <= 1 % | 0.00020 | 0.00017 | 0.00017 | wake (wake-up configuration) | extracted |
+| First integrator output common mode at cycle 128 against its settled value | <= 5 mV | 1.78 | 2.28 | 1.86 | wake (wake-up configuration) | extracted |
+| First integrator settled output common mode against vcm | >= -10 <= 10 mV | 9.77 | **-13.41** | **12.68** | wake (wake-up configuration) | extracted |
+| Second integrator output common mode at cycle 128 against its settled value | <= 5 mV | 1.55 | 1.04 | 0.77 | wake (wake-up configuration) | extracted |
+| First OTA flicker and thermal noise from 20 Hz to 25 kHz at its own input, estimate from .noise | <= 8 uVrms | 6.95 | 6.58 | **10.78** | ota1_noise | schematic |
+| First OTA wideband thermal noise sampled at the end of p2, in band at the modulator input, estimate from .noise | <= 1.5e-10 V^2 | 0.957e-10 | 0.775e-10 | 1.183e-10 | ota1_noise | schematic |
+| First OTA class AB stage (xm5, xm7, xm9, xm10, CMFB device, xm6), drain voltage above vdsat, worst device and code, at the centre and at the ends of the -2 dBFS swing | >= 80 mV | **-108.8** | **-105.0** | **-124.7** | ota1_headroom | schematic |
 
 ### Model
 
@@ -161,17 +163,17 @@ corner. The model's SNDR of one record moves by up to about 0.6 dB with small ch
 (design notes), so the sndr bench converts the tone with 8 noise seeds and pools signal and noise power over them;
 the pooled figure is the row's, and the lowest seed's is printed beside it.
 
-The model's SNDR against the tone's level (level bench, one noise seed, `make datasheet-plots` on commit aec8206, the
-circuits of the CI run) peaks at 81.33 dB at -2 dBFS at tt and 81.00 dB at -1 dBFS at fast_hot; the dynamic range,
-from a unit-slope fit between -80 and -40 dBFS, is 83.96 and 83.02 dB. With the top bench's 477.2 uW at tt the
-Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), is 158.5 dB (tt) and 158.2 dB (fast_hot's peak with
-the tt power).
+The model's SNDR against the tone's level (level bench, one noise seed, `make datasheet-plots` on commit aec8206,
+with the first OTA before its bias was raised for 70 C; not run again) peaks at 81.33 dB at -2 dBFS at tt and 81.00 dB at -1 dBFS at fast_hot; the dynamic range,
+from a unit-slope fit between -80 and -40 dBFS, is 83.96 and 83.02 dB. With the top bench's 485.2 uW at tt (CI run
+of 6a28a9f) the Schreier figure of merit, peak SNDR + 10 log10(25 kHz / P), is 158.5 dB (tt) and 158.1 dB
+(fast_hot's peak with the tt power).
 
 ![SNDR against input level](doc/sndr_level.png)
 
 ### Noise budget
 
-In-band power at the modulator input at -2 dBFS (0.1136 V^2 of signal), from the CI run of commit 9e0e4de. kT/C is
+In-band power at the modulator input at -2 dBFS (0.1136 V^2 of signal), from the CI run of commit 6a28a9f. kT/C is
 4kT (Cin1 + Cdac1)/Cin1^2/OSR with the extracted capacitors at the corner's temperature, the first OTA's terms come
 from the ota1_noise bench (estimates from .noise on the schematic), and the last line is what the model's pooled
 SNDR leaves for quantization with finite gain, settling and distortion.
@@ -179,17 +181,18 @@ SNDR leaves for quantization with finite gain, settling and distortion.
 | Term (V^2 at the input, in band) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | kT/C of Cin1 and Cdac1 | 0.86e-10 | 0.71e-10 | 1.09e-10 |
-| First OTA, flicker and white in band (1.25 x its own input) | 0.75e-10 | 0.68e-10 | 1.46e-10 |
-| First OTA, sampled wideband term | 0.99e-10 | 0.80e-10 | 1.27e-10 |
-| Quantization, settling, distortion (from the model's SNDR) | 5.18e-10 | 4.80e-10 | 5.01e-10 |
-| Total, model's pooled SNDR | 7.78e-10 (81.64 dB) | 6.99e-10 (82.11 dB) | 8.83e-10 (81.09 dB) |
+| First OTA, flicker and white in band (1.25 x its own input) | 0.76e-10 | 0.68e-10 | 1.82e-10 |
+| First OTA, sampled wideband term | 0.96e-10 | 0.77e-10 | 1.18e-10 |
+| Quantization, settling, distortion (from the model's SNDR) | 5.12e-10 | 5.06e-10 | 4.96e-10 |
+| Total, model's pooled SNDR | 7.70e-10 (81.69 dB) | 7.23e-10 (81.96 dB) | 9.06e-10 (80.98 dB) |
 
 The sampled term is referred to the input with (Cin1 + Cdac1 + Cg)/Cin1, the capacitors that are reset in every p1
 and carry the sampled error into Ci1; Cp stays in the feedback factor that sets the noise bandwidth (design
 review, third round, finding 23). With that gain the sampled row is met at every corner. The in-band row stays
-unmet at fast_hot (9.63 uVrms against 8) after four recorded sizing attempts (reviews/ota1_noise and the design
-notes; the best, 9.39 uVrms with a 1 um pair, was not kept), and it stands in `signoff/pending`; the model's SNDR
-meets the 80 dB row at every corner with it. The three dc bins that the SNDR leaves out hold the flicker below
+unmet at fast_hot (10.78 uVrms against 8; 9.63 before the first OTA's bias was raised for 70 C, whose higher
+current and shorter class AB mirror raised the white part) after four recorded sizing attempts (reviews/ota1_noise
+and the design notes; the best, 9.39 uVrms with a 1 um pair, was not kept), and it stands in `signoff/pending`;
+the model's SNDR meets the 80 dB row at every corner with it. The three dc bins that the SNDR leaves out hold the flicker below
 57 Hz, about 15 % of its in-band power.
 
 ### Mismatch
@@ -203,12 +206,12 @@ from -25 to +25 mV over 100 strobes, 20 samples at tt.
 
 | Figure (20 samples) | tt | slow_cold | fast_hot | Row |
 |---|---|---|---|---|
-| Offset before calibration, mean and sigma | 0.63, 0.46 mV | 0.59, 0.46 mV | 0.70, 0.46 mV | offset_before_cal (tt), printed |
-| Offset after calibration, simulated at the chosen code, mean and worst | 0.37, 0.71 mV | 0.33, 0.67 mV | 0.39, 0.71 mV | offset_after_cal, <= 1.5 mV |
-| Offset after calibration by superposition of the bit steps, worst | 0.71 mV | 0.67 mV | 0.82 mV | printed |
-| Sum of the five bit steps against the code-31 offset, worst miss | 0.088 mV | 0.050 mV | 0.133 mV | printed |
-| Trim range left beyond the offset at the nearer end, worst | 14.7 LSB | 14.6 LSB | 14.8 LSB | trim_cover, >= 2 |
-| Smallest trim bit step, worst | 1.18 mV | 1.07 mV | 1.35 mV | trim_monotonic, > 0 |
+| Offset before calibration, mean and sigma | 0.58, 0.53 mV | 0.53, 0.52 mV | 0.65, 0.55 mV | offset_before_cal (tt), printed |
+| Offset after calibration, simulated at the chosen code, mean and worst | 0.36, 0.70 mV | 0.34, 0.67 mV | 0.39, 0.81 mV | offset_after_cal, <= 1.5 mV |
+| Offset after calibration by superposition of the bit steps, worst | 0.70 mV | 0.67 mV | 0.94 mV | printed |
+| Sum of the five bit steps against the code-31 offset, worst miss | 0.081 mV | 0.036 mV | 0.129 mV | printed |
+| Trim range left beyond the offset at the nearer end, worst | 14.6 LSB | 14.5 LSB | 14.7 LSB | trim_cover, >= 2 |
+| Smallest trim bit step, worst | 1.20 mV | 1.09 mV | 1.37 mV | trim_monotonic, > 0 |
 | Comparator input offset, sigma | 4.2 mV | not run | not run | comparator_offset_sigma, printed |
 
 Every sample ends on code 15 or 16, since the offsets are small against the trim's span; the logic bench covers
@@ -262,13 +265,24 @@ too small on the clock's edge (design notes); 256 cycles resolve one count in 25
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench once at ff, 1.08 V, 70 C and with the passives at the opposite
-corner from the transistors (commit aec8206, doc/crossings.rst). The three rows that had missed there are kept at
-their crossings in the crossings configuration (signoff/crossings.toml), which CI runs: the second OTA's swing gain,
-rebuilt for the top of the y2 swing, is met at ff, 1.08 V, 70 C (54.7 dB against 50), and the first OTA's UGBW
-(28.1 MHz at ff, 1.32 V, 70 C with slow passives, against 30) and the first integrator's margin (40.1 degrees at
-ss, 1.08 V, 0 C with fast passives, against 45) are not, and stand in `signoff/pending`. The two are the ends of the
-first stage's gm over Cc, and a bias whose gm tracks 1/Cc was not tried.
+`make crossings-grid` ran the first integrator's three benches (ota1_ac, ota1_loop, int1_step) at every crossing
+of 1.08 and 1.32 V with 0 and 70 C for tt, ss and ff transistors, each with slow, typical and fast passives, on
+the circuits of commit 6a28a9f (doc/crossings.rst has every figure). The bandwidth is lowest at 70 C on the low
+supply with slow passives and the margin at 0 C on the low supply with fast passives. The worst cases are rows of
+the crossings configuration (signoff/crossings.toml), which CI runs.
+
+| Crossing (1.08 V) | Row | Limit | Figure | Bench |
+|---|---|---|---|---|
+| tt, 70 C, typical passives | UGBW | >= 30 MHz | 30.8 | ota1_ac |
+| tt, 70 C, typical and wcs passives | settling | <= 80 ns | 74.0, 78.4 | int1_step |
+| ss, tt and ff, 70 C, wcs passives | UGBW | >= 30 MHz | **26.6, 28.1, 29.6** | ota1_ac |
+| ss, 70 C, wcs passives | settling | <= 80 ns | **92.2** | int1_step |
+| ss and tt, 0 C, bcs passives | margin | >= 45 deg | **42.6, 44.7** | ota1_loop |
+
+The misses are in bold and stand in `signoff/pending`; the first integrator fails the bandwidth and settling
+rows with slow transistors at 70 C on the low supply. The UGBW at ff, 1.32 V, 70 C with slow passives (31.0 MHz)
+and the second OTA's swing gain at ff, 1.08 V, 70 C (54.7 dB) are met there. Every figure is from the extracted
+first integrator and from the grid run (09:32 to 09:58 on 2026-12-25).
 
 ## Ports
 
@@ -327,6 +341,7 @@ Longer records are make targets outside CI, with their configurations in `review
 | `make datasheet-plots` | the datasheet's pictures in doc/, from runs in build/datasheet |
 | `make flow` | the OpenROAD flow of the calibration logic alone, in build/flow |
 | `make crossings` | each block's shortest bench at the three crossings (doc/crossings.rst) |
+| `make crossings-grid` | the first integrator's ac, loop and step benches over 1.08 and 1.32 V, 0 and 70 C, for tt, ss and ff with slow, typical and fast passives (doc/crossings.rst) |
 | `make -j2 dc-record` | whole-modulator dc inputs at -0.9, -0.45, 0, +0.45 and +0.9 of full scale at tt, 256 cycles each, each density against its ideal value |
 | `make mim-check` | one 20 um cap_cmim unit drawn and extracted, to read whether the extraction counts the bottom plate's area capacitance |
 | `make tone-record` | the full-period tone at tt, with 10 ohm and with 20 ohm and 1 nF references (`make -j2` runs both) |
@@ -353,36 +368,31 @@ Longer records are make targets outside CI, with their configurations in `review
 
 ## Simulation time
 
-The CI run of commit 9e0e4de (`.ci/run` on a clean clone with an empty HOME, on this machine's eight cores) took
-3,220 s (53.7 minutes), over the 45-minute limit, while one ngspice run of the full-period tone record ran beside
-it on the same cores. The run before it, of commit d8de5a4, shared the cores with two record runs for its first
-half hour and took 54 minutes to its red end. The last run on a machine with nothing else running, of commit
-8ae99a2, took 2,570 s (42.8 minutes). A run of this commit with nothing beside it was not made. From the run
-folders' times, counted from the start of the wall time that `.ci/run` prints:
+The CI run of commit 6a28a9f (`.ci/run` on a clean clone with an empty HOME, on this machine's eight cores, with
+nothing else running) took 2,934 s (48.9 minutes), over the 45-minute limit. From the run folders' times, counted
+from the start of the wall time that `.ci/run` prints:
 
 | Runs | Start | End |
 |---|---|---|
-| first integrator's configuration, both faults | 0 min | 5.3 min |
-| wake-up configuration, three corners | 0.5 min | 17.6 to 19.7 min |
-| top bench, three corners | 0.2 min | 45.6 to 46.2 min |
-| tone bench, tt | 4.1 min | 49.7 min |
-| 60 cal runs | 4.3 min | 28.0 min |
-| agree bench, three corners | 28.0 to 29.8 min | 49.3 to 50.6 min |
-| modulator's two faults | 50.6 min | 53.7 min |
+| first integrator's configuration, both faults | 0 min | 7.2 min |
+| crossings configuration (five int1_step runs) | 0.3 min | 7.7 min |
+| wake-up configuration, three corners | 0.2 min | 18.9 to 19.9 min |
+| top bench, three corners | 4.5 to 4.7 min | 42.3 to 42.8 min |
+| tone bench, tt | 5.1 min | 45.2 min |
+| 60 cal runs | 5.9 min | 27.6 min |
+| agree bench, three corners | 27.3 to 27.7 min | 45.6 to 46.3 min |
+| modulator's two faults | 46.3 min | 48.9 min |
 
-Since commit 8ae99a2 the wake-up runs start with CI in their own configuration, the sndr bench converts eight
-seeds instead of one, the cal bench simulates each sample once more at its chosen code, and the crossings
-configuration adds three short benches; the first OTA's replica CMFB reference and the 200 fF at the clock pin
-are in every whole-modulator transient. The top and tone benches, about 30 minutes each in the run of 8ae99a2,
-took 45 minutes here, and the agreement bench waits until about 28 minutes for a place and then sets the end.
-Bringing CI back under 45 minutes (starting the agreement bench with the others, or moving work out of the
-whole-modulator benches) is open.
+The top and tone benches take about 38 and 40 minutes beside the others, and the agreement bench waits until
+about 27 minutes for a place and then sets the end with the faults after it. Bringing CI under 45 minutes
+(starting the agreement bench with the others, or moving work out of the whole-modulator benches) is open.
 
 ## Open items
 
 `signoff/pending`, which `.ci/run` prints, lists every row that is not met, each with its figure and reason: the
 first OTA's in-band noise at fast_hot (after four recorded attempts), the class AB stage's headroom at the ends of
-the swing, y1's settled common mode at slow_cold and fast_hot, the first OTA's UGBW and margin at two crossings, and
-the second integrator's locked limits, which wait for its layout (`int2_drawn`). The stretch SNDR of 86 dB is
+the swing, y1's settled common mode at slow_cold and fast_hot, the first OTA's UGBW at 70 C on the low supply with
+slow passives, the first integrator's settling with slow transistors there (three recorded attempts each, in
+reviews/ota1_hot) and its margin at 0 C on the low supply with fast passives, and the second integrator's locked limits, which wait for its layout (`int2_drawn`). The stretch SNDR of 86 dB is
 unmet and gates nothing. The contact-microphone range and the sinc decimator are planned (architecture) and not
 built yet.
