@@ -23,9 +23,9 @@ xtrim xp xn ib t0 t1 t2 t3 t4 vdd vss ota1_trim
 * class AB output, side p
 * xm5 and xm7 are shorter than the loads so that the first-stage outputs stay light. Their
 * current therefore rises faster over the corners than the bias current.
-xm5p sp xp vss vss sg13_lv_nmos w=5.7u l=1u ng=2 $ pull-down, 46 uA at tt
+xm5p sp xp vss vss sg13_lv_nmos w=5.7u l=1u ng=2 $ pull-down, 54 uA at tt
 xm9p outp vbc sp vss sg13_lv_nmos w=32u l=0.5u ng=8 $ cascode for output resistance, gain
-xm7p mp xp vss vss sg13_lv_nmos w=3.4u l=1u ng=2 $ 26 uA, drives the side n pull-up
+xm7p mp xp vss vss sg13_lv_nmos w=3.4u l=1u ng=2 $ 30 uA, drives the side n pull-up
 xm10p gn vbc mp vss sg13_lv_nmos w=16u l=0.5u ng=4 $ xm9's current density, so xm7 sees the same vds as xm5
 * xm8 runs at gm/Id near 6 for less noise gm. Its larger vsg pushes xm10 out of saturation at
 * slow_cold, so xm7 loses its cascode there. The mirror is 0.85 um long because its pole at gp and gn
